@@ -1,0 +1,57 @@
+# Betuwa build
+
+SHELL     := /bin/bash
+PDK_ROOT  ?= /opt/pdk
+PDK       ?= sky130A
+XSCHEMRC  := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+BUILD     := build
+LEAVES    := squarer delay_line former_nand former_nor combiner
+CORE_PARTS := delay_line former_nand former_nor combiner
+
+XSCHEM_NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
+
+.PHONY: all netlists budget sim check test signoff clean
+
+all: netlists
+
+netlists: $(BUILD)/spice/squarer.spice $(BUILD)/spice/pulse_core.spice $(BUILD)/spice/pulse_core_schematic.spice
+
+# Netlist one xschem leaf as a subcircuit.
+# A private HOME keeps parallel xschem runs apart, because each needs its own ~/.xschem.
+$(BUILD)/xschem/%.spice: xschem/%.sch xschem/%.sym
+	@mkdir -p $(BUILD)/xschem $(BUILD)/home/$*/.xschem
+	HOME=$(abspath $(BUILD)/home/$*) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory; set top_is_subckt 1' \
+	  -o $(BUILD)/xschem -N $*.spice $< > $(BUILD)/xschem/$*.log 2>&1
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* (see $(BUILD)/xschem/$*.log)"; exit 1; }
+
+# Cell netlists that signoff simulates: each one holds its own leaves.
+$(BUILD)/spice/squarer.spice: $(BUILD)/xschem/squarer.spice
+	@mkdir -p $(BUILD)/spice
+	tclsh scripts/cell_netlist.tcl $@ squarer squarer $^
+
+$(BUILD)/spice/pulse_core.spice: spice/pulse_core.spice $(CORE_PARTS:%=$(BUILD)/xschem/%.spice)
+	@mkdir -p $(BUILD)/spice
+	tclsh scripts/cell_netlist.tcl $@ pulse_core pulse_core $(CORE_PARTS:%=$(BUILD)/xschem/%.spice) spice/pulse_core.spice
+
+# The schematic copy keeps its wire loads and stays a schematic after the core is drawn.
+$(BUILD)/spice/pulse_core_schematic.spice: spice/pulse_core.spice $(CORE_PARTS:%=$(BUILD)/xschem/%.spice)
+	@mkdir -p $(BUILD)/spice
+	tclsh scripts/cell_netlist.tcl $@ pulse_core pulse_core_schematic $(CORE_PARTS:%=$(BUILD)/xschem/%.spice) spice/pulse_core.spice
+
+budget:
+	tclsh budget/budget.tcl
+
+sim: netlists
+	signoff sim signoff/betuwa.toml pulse --corner tt_1v80_27c
+
+test:
+	tclsh tests/run.tcl
+
+signoff: netlists
+	signoff run signoff/betuwa.toml
+
+check: test signoff
+
+clean:
+	rm -rf $(BUILD)
