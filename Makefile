@@ -10,7 +10,7 @@ CORE_PARTS := delay_line former_nand former_nor combiner
 
 XSCHEM_NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists budget sim check test signoff clean
+.PHONY: all netlists budget sim check test signoff clean former
 
 all: netlists
 
@@ -55,3 +55,8 @@ check: test signoff
 
 clean:
 	rm -rf $(BUILD)
+
+# Block benches outside signoff, at typical unless CORNER is given
+CORNER ?= tt_1v80_27c
+former: $(BUILD)/xschem/former_nand.spice $(BUILD)/xschem/former_nor.spice
+	tclsh scripts/run_deck.tcl benches/former.sp $(CORNER) $^
