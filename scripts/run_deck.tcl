@@ -40,6 +40,7 @@ close $handle
 
 # run ngspice and pass its figures through
 puts "running [file tail $deck] at $corner in $folder"
+cd $folder
 if {[catch {exec ngspice -b $run 2>@1} log]} {
     set handle [open [file join $folder run.log] w]
     puts $handle $log
