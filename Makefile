@@ -48,8 +48,13 @@ sim: netlists
 test:
 	tclsh tests/run.tcl
 
+# Sign off every configuration; SIGNOFF FAIL or ERROR stops the build.
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 signoff: netlists
-	signoff run signoff/betuwa.toml
+	@for config in $(CONFIGS); do \
+	  echo "signoff run $$config"; \
+	  signoff run $$config || exit 1; \
+	done
 
 check: test signoff
 

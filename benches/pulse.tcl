@@ -1,0 +1,119 @@
+# Whole-generator pulse bench
+#
+# Usage: tclsh benches/pulse.tcl CORE
+# Run by signoff with SIGNOFF_* set. CORE is pulse_core or pulse_core_schematic.
+
+set root [file normalize [file join [file dirname [info script]] ..]]
+source [file join $root measure pulse.tcl]
+
+proc fail {message} {
+    puts stderr "pulse: $message"
+    exit 1
+}
+
+proc read_file {path} {
+    if {[catch {open $path} handle]} { fail "cannot read $path" }
+    set text [read $handle]
+    close $handle
+    return $text
+}
+
+# settings from signoff
+foreach name {SIGNOFF_CORNER SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
+    if {![info exists env($name)] || $env($name) eq ""} { fail "$name is not set" }
+}
+set core [lindex $argv 0]
+if {$core ni {pulse_core pulse_core_schematic}} { fail "usage: pulse.tcl pulse_core|pulse_core_schematic" }
+set corner $env(SIGNOFF_CORNER)
+set vdd $env(SIGNOFF_VDD)
+set folder $env(SIGNOFF_DIR)
+
+# look up the trim code of this corner
+set code ""
+foreach line [split [read_file [file join $root trim codes.csv]] \n] {
+    set fields [split $line ,]
+    if {[lindex $fields 0] eq $corner} { set code [lindex $fields 1] }
+}
+if {![string is integer -strict $code] || $code < 0 || $code > 7} {
+    fail "trim/codes.csv has no code for $corner"
+}
+set trim {}
+foreach bit {2 1 0} { lappend trim [expr {($code >> $bit) & 1 ? $vdd : 0}] }
+puts "corner $corner, trim code $code, core $core"
+
+# timing: eight periods, the sine starting at its crest where sq sits low
+set period 10e-9
+set stop [expr {7.75 * $period}]
+set record_from [expr {4 * $period}]
+
+# write the deck
+set top [string map [list pulse_core $core] [read_file [file join $root spice betuwa.spice]]]
+set deck "* betuwa pulse at $corner
+.include $env(SIGNOFF_HEADER)
+.include $env(SIGNOFF_NETLIST)
+$top
+[read_file [file join $root spice wire_loads.spice]]
+* supply, clock through 50 ohm, static control pins
+vsupply vdd 0 $vdd
+vclock clock_source 0 sin(0 0.3 100meg 0 0 90)
+rclock clock_source clk_in 50
+vfire fire_en 0 $vdd
+vtrim2 trim2 0 [lindex $trim 0]
+vtrim1 trim1 0 [lindex $trim 1]
+vtrim0 trim0 0 [lindex $trim 2]
+xtop vdd 0 clk_in out fire_en trim2 trim1 trim0 betuwa
+
+* antenna port
+rload out 0 50
+cpad out 0 250f
+
+.control
+set num_threads=1
+save v(clk_in) v(out) i(vsupply)
+tran 1p $stop $record_from
+set filetype=ascii
+write [file join $folder record.raw] v(clk_in) v(out)
+let supply = -i(vsupply)
+meas tran supply_avg avg supply from=[expr {$stop - 3*$period}] to=$stop
+let power_mw = supply_avg*$vdd*1e3
+print power_mw
+.endc
+.end
+"
+set handle [open [file join $folder pulse.sp] w]
+puts -nonewline $handle $deck
+close $handle
+
+# simulate
+set started [clock milliseconds]
+if {[catch {exec ngspice -b [file join $folder pulse.sp] 2>@1} log]} {
+    set handle [open [file join $folder pulse.log] w]
+    puts $handle $log
+    close $handle
+    fail "ngspice failed (log in $folder/pulse.log)"
+}
+set handle [open [file join $folder pulse.log] w]
+puts $handle $log
+close $handle
+if {![regexp -line {^power_mw = (\S+)} $log -> power] || ![string is double -strict $power]} {
+    fail "no supply power in $folder/pulse.log"
+}
+puts [format "simulated in %.1f s" [expr {([clock milliseconds] - $started)/1000.0}]]
+
+# measure the last three edges
+if {[catch {::pulse::measure [file join $folder record.raw] -clock clk_in -signal out -period $period -edges 3} result]} {
+    fail $result
+}
+foreach message [dict get $result errors] { puts "error: $message" }
+
+# figures for signoff; the peak is printed twice so that both extremes are judged
+puts "pulses_per_edge = [dict get $result pulses_per_edge]"
+puts "late_pulses = [dict get $result late_pulses]"
+if {[dict get $result pulses_per_edge] >= 1} {
+    puts "peak_ghz = [dict get $result peak_ghz_min]"
+    puts "peak_ghz = [dict get $result peak_ghz_max]"
+    foreach name {lf_rejection_db width_ns vpp_mv net_charge_pct polarity} {
+        puts "$name = [dict get $result $name]"
+    }
+}
+puts "power_mw = $power"
