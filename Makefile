@@ -42,8 +42,12 @@ $(BUILD)/spice/pulse_core_schematic.spice: spice/pulse_core.spice $(CORE_PARTS:%
 budget:
 	tclsh budget/budget.tcl
 
+# Run the generator at typical, print its figures and plot its pulse.
+SIM_RECORD := $(BUILD)/signoff/betuwa.sim.pulse/spec/pulse/tt_1v80_27c/record.raw
 sim: netlists
-	signoff sim signoff/betuwa.toml pulse --corner tt_1v80_27c
+	signoff sim signoff/betuwa.toml pulse --corner tt_1v80_27c --samples 0
+	tclsh scripts/plot_pulse.tcl $(SIM_RECORD) doc/pulse_typical.png \
+	  "Pulse at tt_1v80_27c from the schematic, written by make sim (signoff sim pulse, scripts/plot_pulse.tcl)"
 
 test:
 	tclsh tests/run.tcl
@@ -56,7 +60,7 @@ signoff: netlists
 	  signoff run $$config || exit 1; \
 	done
 
-check: test signoff
+check: budget former test signoff
 
 clean:
 	rm -rf $(BUILD)

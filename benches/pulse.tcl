@@ -104,7 +104,8 @@ puts [format "simulated in %.1f s" [expr {([clock milliseconds] - $started)/1000
 if {[catch {::pulse::measure [file join $folder record.raw] -clock clk_in -signal out -period $period -edges 3} result]} {
     fail $result
 }
-foreach message [dict get $result errors] { puts "error: $message" }
+# report misplaced pulses in words; the figures below carry the failure
+foreach message [dict get $result errors] { puts "misfire: $message" }
 
 # figures for signoff; the peak is printed twice so that both extremes are judged
 puts "pulses_per_edge = [dict get $result pulses_per_edge]"

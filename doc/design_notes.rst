@@ -1,0 +1,125 @@
+Design notes
+============
+
+Each note gives a design failure met while the blocks were sized, its cause
+and its fix, or where the design departs from the plan's numbers. Figures
+come from the schematic unless a note says otherwise, and each names the
+bench that made it.
+
+Squarer
+-------
+
+Duty cycle with both first-stage devices long
+   With the self-biased inverter at L = 1 um on both devices, sq had a 41%
+   duty cycle at typical. The long PMOS has a threshold of about 0.96 V
+   against 0.63 V at L = 0.15 um, which pulled the trip point down to 0.7 V,
+   and the feedback resistor then held the average of the first stage at that
+   level. The fix is a long NMOS (2/1) with a short PMOS (2/0.15), which puts
+   the trip point at 0.89 V and the duty cycle at 49.5%.
+
+Slow sq edges
+   The first sizing gave sq edges of 122 to 141 ps, because the first stage's
+   output ramps slowly (about 11 uA into its load) and the two inverters after
+   it were small. The first stage and the middle inverter were doubled and
+   the output drivers made 1.5/4.2, which gives 88 ps rise and 76 ps fall at
+   typical into 10 fF.
+
+Slow start after the supply ramp
+   In the start-up run, sq switches during the ramp and then stays high for
+   about 50 ns, while the input node recharges through the 107 kohm feedback
+   resistor into the 1 pF coupling capacitor. It is not fixed, because the
+   squarer is still steady 135 ns after the start of the ramp, against the
+   400 ns target.
+
+Idle current
+   With clk_in stopped, every stage of the squarer rests near mid-rail and it
+   draws about 150 uA (0.27 mW). The power rows are taken with the clock
+   running, where it draws 37 uW at typical.
+
+Pulse formers
+-------------
+
+Window widths with unequal tap loads
+   In a first run of the four formers and the combiner from ideal taps through
+   plain inverters, the inner positive lobe carried 14 fC a finger against
+   22 fC for the outer one. Tap 3 drives the NOR former's 5 um series PMOS as
+   well as a NAND input, so its rising edge arrived late and shortened the
+   third window. The delay line must therefore give taps 2 to 4 one load and
+   tap 1 and tap 5 the same load through dummies, which the delay-line design
+   does.
+
+Lobe current at the slow corner
+   The former pair gives 1.2 mA lobes at typical but only 0.72 mA at
+   ss_1v70_m20c (``make former CORNER=ss_1v70_m20c``), against the plan's
+   1.0 mA. The slow PMOS and NMOS at 1.7 V and -20 C lose more current than the
+   plan assumed. The branches and formers must grow by about 1.4 times when
+   the corners are closed, so the amplitude row at ss stays open until then.
+
+Charge balance across corners
+   The pair is balanced within 0.6% at typical, but the positive lobe carries
+   11% more charge at ss_1v70_m20c and 6% less at ff_1v90_85c, because the
+   PMOS and NMOS move apart across corners. The balance target is 8% at every
+   corner, so this also stays open with the corners.
+
+Delay line
+----------
+
+Slow taps from single-stage starved cells
+   The first delay line chained four single-stage starved cells and drove
+   the formers from the cell outputs. It gave four steps of 100 ps on its own
+   bench, but each tap then took 300 to 600 ps to swing, so the windows of
+   neighbouring formers overlapped. In the whole circuit the branch gates
+   swung only half-way and the pulse was 16 mV peak-to-peak with its PSD peak
+   below 0.2 GHz. Its skewed cell switches also set the even steps by the
+   PMOS switch threshold rather than by the trim current, so the step at
+   ss_1v70_m20c with code 7 came out 48% long and at ff_1v90_85c did not
+   follow the trim.
+
+Restoring inverters inside each cell
+   A cell of one starved inverter and two restoring inverters gave sharp taps
+   but a step of at least 120 ps at any current, because the two inverters
+   that drive a former-loaded tap take about 90 ps on their own, so the trim
+   had nothing left to control.
+
+Buffered taps
+   The delay line now keeps the starved chain (c1 to c5) lightly loaded, so
+   the starving current sets each step, and buffers every tap by two equal
+   inverters into its formers. The buffer delay is common to all five taps,
+   and the end taps carry dummy former inputs so that every buffer drives one
+   load. The enable NAND's pull-up is starved like an even cell, so c1 rises
+   with the chain's slope. The steps are 104, 99, 111 and 104 ps at code 3
+   (``delay`` bench), and the trim moves the step from 122 to 82 ps between
+   codes 0 and 7 in a hand run, against 143 to 71 ps for the ideal
+   I0 (1 + code/7). The range is short because the switch and the buffer
+   threshold add a fixed part, which the corner work must address.
+
+Step mismatch
+   The 30-sample mismatch run gives 11.8% sigma over mean for one step,
+   against the 4% limit. The tap buffers' first inverters (down to
+   0.075 um2) and the cell switches (0.15 to 0.3 um2) see the slow starved
+   ramps, so their threshold mismatch moves the tap crossings by several ps.
+   Enlarging them to L = 0.25 um with starving devices at L = 2 um cut the
+   mismatch sources but added so much node capacitance that the switches,
+   not the starving current, set the step, and the trim lost its effect. That
+   attempt was not kept. The step mismatch also unbalances the lobe charge,
+   so 4 of 12 mismatch samples at typical miss the 12 dB rejection at 1 GHz.
+
+Against the budget
+------------------
+
+The error budget predicts 4.14 GHz, 33.8 dB of 1 GHz rejection, 0.451 ns and
+105 mV for the nominal design. The schematic gives 4.06 GHz, 32.2 dB,
+0.452 ns and 91 mV at typical. The peak is 2% low because step 3 is 11% long
+and the closing edges of the formers are slower (28 to 32 ps sigma) than the
+opening ones (17 ps). The amplitude is 13% low because the lobes are
+1.2 mA rather than 1.3 mA and overlap less than the budget's smoothed
+windows.
+
+Run time
+--------
+
+One ``pulse`` run at typical (eight periods, the last three measured) took
+49 s of CPU on this machine, of which 48 s is the ngspice transient and about
+2 s the measurement. The full ``signoff run`` with its 12-sample mismatch
+runs at three corners and the planted fault took about 5 minutes on eight
+cores.
