@@ -101,8 +101,17 @@ Step mismatch
    Enlarging them to L = 0.25 um with starving devices at L = 2 um cut the
    mismatch sources but added so much node capacitance that the switches,
    not the starving current, set the step, and the trim lost its effect. That
-   attempt was not kept. The step mismatch also unbalances the lobe charge,
-   so 4 of 12 mismatch samples at typical miss the 12 dB rejection at 1 GHz.
+   attempt was not kept. A second attempt looked for the main sources on a
+   hand bench of the delay line with its formers and combiner, 20 fixed
+   seeds per sizing. As drawn, the steps gave 6.5 to 9% (23% for step 1).
+   Tap buffers of four times the area (1/0.3 and 2/0.3) brought steps 2 to 4
+   to about 4%, but the larger buffer inputs slowed the odd steps to 250 ps.
+   Wider NMOS switches to recover the speed made the even steps slower
+   instead, because a wide switch keeps conducting on the slow falling input
+   and fights the starved pull-up. Neither sizing was kept, and the row
+   stays open for the mismatch work. The step mismatch also unbalances the
+   lobe charge, so 4 of 12 mismatch samples at typical miss the 12 dB
+   rejection at 1 GHz.
 
 Against the budget
 ------------------
