@@ -78,6 +78,14 @@ These cases concern the control logic, which is not built yet. Each rule below
 is part of the description of ``tx_control`` in ``doc/tx_control.rst`` and
 stands in pending until the logic and its bench exist.
 
+Cases 8 and 9 both come from a fall of ``fire_en`` while ``sq`` is high, and a
+hand run of the whole generator at typical shows it on the transistors. The
+deck of the ``pulse`` bench was run once with ``fire_en`` falling at 64 ns,
+1.5 ns after a falling clock edge. A full pulse of 45 mV left 0.8 ns later, in
+the second half period. With ``fire_en`` falling at 59 ns, while ``sq`` was
+low, no pulse followed. That run is not kept as a bench, because the gating
+row comes with the control logic.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 30 12 30 24
