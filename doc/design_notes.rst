@@ -110,7 +110,7 @@ Step mismatch
    instead, because a wide switch keeps conducting on the slow falling input
    and fights the starved pull-up. Neither sizing was kept, and the row
    stays open for the mismatch work. The step mismatch also unbalances the
-   lobe charge, so 4 of 12 mismatch samples at typical miss the 12 dB
+   lobe charge, so 6 of 12 mismatch samples at typical miss the 12 dB
    rejection at 1 GHz.
 
 Against the budget
