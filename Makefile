@@ -10,7 +10,7 @@ CORE_PARTS := delay_line former_nand former_nor combiner
 
 XSCHEM_NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists budget sim check test signoff clean former
+.PHONY: all tools netlists budget sim check test signoff clean former
 
 all: netlists
 
@@ -39,12 +39,17 @@ $(BUILD)/spice/pulse_core_schematic.spice: spice/pulse_core.spice $(CORE_PARTS:%
 	@mkdir -p $(BUILD)/spice
 	tclsh scripts/cell_netlist.tcl $@ pulse_core pulse_core_schematic $(CORE_PARTS:%=$(BUILD)/xschem/%.spice) spice/pulse_core.spice
 
+# Install the plotting and Tcl packages that a fresh machine lacks.
+tools:
+	@command -v gnuplot >/dev/null && echo 'package require csv' | tclsh >/dev/null 2>&1 || { \
+	  apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq gnuplot-nox tcllib; }
+
 budget:
 	tclsh budget/budget.tcl
 
 # Run the generator at typical, print its figures and plot its pulse.
 SIM_RECORD := $(BUILD)/signoff/betuwa.sim.pulse/spec/pulse/tt_1v80_27c/record.raw
-sim: netlists
+sim: tools netlists
 	signoff sim signoff/betuwa.toml pulse --corner tt_1v80_27c --samples 0
 	tclsh scripts/plot_pulse.tcl $(SIM_RECORD) doc/pulse_typical.png \
 	  "Pulse at tt_1v80_27c from the schematic, written by make sim (signoff sim pulse, scripts/plot_pulse.tcl)"
