@@ -27,7 +27,7 @@ mult=1}
 C {devices/lab_pin.sym} 400 -1180 0 1 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} 400 -1120 0 1 {name=l2 lab=ref}
 C {devices/lab_pin.sym} 380 -1150 0 0 {name=l3 lab=vss}
-T {0.35 x 48 um, about 50 kohm: 16 uA of reference, so the bias takes about 0.1 mW} 460 -1160 0 0 0.2 0.2 {}
+T {0.35 x 48 um, about 52 kohm: 20 uA of reference, and the whole bias idles at about 0.14 mW} 460 -1160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -1030 0 0 {name=MREF
 W=7
 L=1
@@ -509,7 +509,7 @@ C {devices/lab_pin.sym} 3820 -910 0 1 {name=l153 lab=nsD}
 C {devices/lab_pin.sym} 3820 -850 0 1 {name=l154 lab=vss}
 C {devices/lab_pin.sym} 3820 -880 0 1 {name=l155 lab=vss}
 T {Cell D is a dummy: c5 sees the same next-cell load as c1 to c4} 3800 -800 0 0 0.2 0.2 {}
-T {Tap buffers, all alike: 1/0.5 then 4/2, about 60 ps into the formers} 1800 -740 0 0 0.2 0.2 {}
+T {Tap buffers, all alike: 1/0.5 then 4/2, about 180 ps from the starved mid-crossing into the formers} 1800 -740 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1800 -660 0 0 {name=MB1P1
 W=1
 L=0.15

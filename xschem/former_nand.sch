@@ -36,7 +36,7 @@ C {devices/lab_pin.sym} 280 -180 0 0 {name=l5 lab=b}
 C {devices/lab_pin.sym} 320 -210 0 1 {name=l6 lab=vdd}
 C {devices/lab_pin.sym} 320 -180 0 1 {name=l7 lab=vdd}
 C {devices/lab_pin.sym} 320 -150 0 1 {name=l8 lab=out}
-T {1.5/0.15: closing edge, about 16 ps current-edge sigma into the branch gate} 360 -190 0 0 0.2 0.2 {}
+T {1.5/0.15: closing edge, about 31 ps current-edge sigma into the branch gate} 360 -190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -80 0 0 {name=M1
 W=2
 L=0.15

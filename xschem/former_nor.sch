@@ -62,4 +62,4 @@ C {devices/lab_pin.sym} 280 20 0 0 {name=l13 lab=b}
 C {devices/lab_pin.sym} 320 -10 0 1 {name=l14 lab=out}
 C {devices/lab_pin.sym} 320 20 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 320 50 0 1 {name=l16 lab=vss}
-T {0.6/0.15: closing edge, pulls the branch gate down in about 16 ps of current-edge sigma} 360 10 0 0 0.2 0.2 {}
+T {0.6/0.15: closing edge, about 28 ps of current-edge sigma into the branch gate} 360 10 0 0 0.2 0.2 {}
