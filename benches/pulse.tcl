@@ -46,6 +46,12 @@ set period 10e-9
 set stop [expr {7.75 * $period}]
 set record_from [expr {4 * $period}]
 
+# estimate the core's wiring only on its schematic copy, because the drawn core carries its own
+set core_loads ""
+if {$core eq "pulse_core_schematic"} {
+    set core_loads [read_file [file join $root spice core_wire_loads.spice]]
+}
+
 # write the deck
 set top [string map [list pulse_core $core] [read_file [file join $root spice betuwa.spice]]]
 set deck "* betuwa pulse at $corner
@@ -53,15 +59,16 @@ set deck "* betuwa pulse at $corner
 .include $env(SIGNOFF_NETLIST)
 $top
 [read_file [file join $root spice wire_loads.spice]]
+$core_loads
 * supply, clock through 50 ohm, static control pins
 vsupply vdd 0 $vdd
 vclock clock_source 0 sin(0 0.3 100meg 0 0 90)
 rclock clock_source clk_in 50
-vfire fire_en 0 $vdd
+vfire fire_n 0 0
 vtrim2 trim2 0 [lindex $trim 0]
 vtrim1 trim1 0 [lindex $trim 1]
 vtrim0 trim0 0 [lindex $trim 2]
-xtop vdd 0 clk_in out fire_en trim2 trim1 trim0 betuwa
+xtop vdd 0 clk_in out fire_n trim2 trim1 trim0 betuwa
 
 * antenna port
 rload out 0 50

@@ -3,12 +3,12 @@ Squarer start-up
 .include $ROOT/spice/betuwa.spice
 .include $ROOT/spice/wire_loads.spice
 
-* supply ramp and static pins, code 3 with firing off
+* supply ramp and static pins, code 4 with firing off
 vdd vdd 0 pwl(0 0 100n {vdd})
-vfire fire_en 0 0
-vtrim2 trim2 0 0
-vtrim1 trim1 vdd 0
-vtrim0 trim0 vdd 0
+vfire fire_n vdd 0
+vtrim2 trim2 vdd 0
+vtrim1 trim1 0 0
+vtrim0 trim0 0 0
 
 * clock source, running from the start of the ramp
 vclk source 0 sin(0 0.3 100meg)

@@ -1,9 +1,9 @@
 * Betuwa pulse core
 
-.subckt pulse_core vdd vss sq fire_en trim2 trim1 trim0 out
+.subckt pulse_core vdd vss sq fire_n trim2 trim1 trim0 out
 
 * five phases, one trim-set step apart
-xdelay vdd vss sq fire_en trim2 trim1 trim0 sw1 sw2 sw3 sw4 sw5 delay_line
+xdelay vdd vss sq fire_n trim2 trim1 trim0 sw1 sw2 sw3 sw4 sw5 delay_line
 
 * lobe windows, one step wide
 xf1 vdd vss sw1 sw2 p1 former_nand

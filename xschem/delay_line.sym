@@ -21,8 +21,8 @@ L 4 -100 -40 -80 -40 {}
 B 5 -102.5 -42.5 -97.5 -37.5 {name=sq dir=in}
 T {sq} -75 -46 0 0 0.2 0.2 {}
 L 4 -100 0 -80 0 {}
-B 5 -102.5 -2.5 -97.5 2.5 {name=fire_en dir=in}
-T {fire_en} -75 -6 0 0 0.2 0.2 {}
+B 5 -102.5 -2.5 -97.5 2.5 {name=fire_n dir=in}
+T {fire_n} -75 -6 0 0 0.2 0.2 {}
 L 4 -100 40 -80 40 {}
 B 5 -102.5 37.5 -97.5 42.5 {name=trim2 dir=in}
 T {trim2} -75 34 0 0 0.2 0.2 {}
