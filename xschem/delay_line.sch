@@ -297,7 +297,7 @@ C {devices/lab_pin.sym} 1280 -710 0 0 {name=l84 lab=sqb}
 C {devices/lab_pin.sym} 1320 -740 0 1 {name=l85 lab=x0}
 C {devices/lab_pin.sym} 1320 -680 0 1 {name=l86 lab=me}
 C {devices/lab_pin.sym} 1320 -710 0 1 {name=l87 lab=vss}
-T {4/0.15: two switches in series act as one 2/0.15 cell switch} 1360 -720 0 0 0.2 0.2 {}
+T {4/0.15: two switches in series act as one cell switch} 1360 -720 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 -620 0 0 {name=MEW2
 W=4
 L=0.15
@@ -348,9 +348,9 @@ C {devices/lab_pin.sym} 1280 -350 0 0 {name=l100 lab=x0}
 C {devices/lab_pin.sym} 1320 -380 0 1 {name=l101 lab=t0}
 C {devices/lab_pin.sym} 1320 -320 0 1 {name=l102 lab=vss}
 C {devices/lab_pin.sym} 1320 -350 0 1 {name=l103 lab=vss}
-T {restoring inverter, as a cell's} 1360 -360 0 0 0.2 0.2 {}
+T {restoring inverter, as the two halves of a cell} 1360 -360 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 -260 0 0 {name=MERP
-W=3
+W=8
 L=0.15
 nf=1
 mult=1
@@ -376,7 +376,7 @@ C {devices/lab_pin.sym} 2020 -1220 0 1 {name=l110 lab=x1a}
 C {devices/lab_pin.sym} 2020 -1250 0 1 {name=l111 lab=vdd}
 T {0.42/0.15: resets x on the idle edge} 2060 -1260 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 -1160 0 0 {name=MW1A
-W=2
+W=1.5
 L=0.15
 nf=1
 mult=1
@@ -387,7 +387,7 @@ C {devices/lab_pin.sym} 1980 -1160 0 0 {name=l112 lab=t0}
 C {devices/lab_pin.sym} 2020 -1190 0 1 {name=l113 lab=x1a}
 C {devices/lab_pin.sym} 2020 -1130 0 1 {name=l114 lab=m1a}
 C {devices/lab_pin.sym} 2020 -1160 0 1 {name=l115 lab=vss}
-T {2/0.15: switch, small drop at the starving current} 2060 -1170 0 0 0.2 0.2 {}
+T {1.5/0.15: switch, small drop at the starving current} 2060 -1170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 -1070 0 0 {name=MS1A
 W=10
 L=0.5
@@ -426,9 +426,9 @@ C {devices/lab_pin.sym} 1980 -890 0 0 {name=l124 lab=x1a}
 C {devices/lab_pin.sym} 2020 -920 0 1 {name=l125 lab=t1}
 C {devices/lab_pin.sym} 2020 -860 0 1 {name=l126 lab=vss}
 C {devices/lab_pin.sym} 2020 -890 0 1 {name=l127 lab=vss}
-T {0.5/0.15: restoring inverter, both halves drive t} 2060 -900 0 0 0.2 0.2 {}
+T {0.5/0.15: weak, so that t rises early in the ramp of x} 2060 -900 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 -800 0 0 {name=MRP1A
-W=1.5
+W=4
 L=0.15
 nf=1
 mult=1
@@ -439,7 +439,7 @@ C {devices/lab_pin.sym} 1980 -800 0 0 {name=l128 lab=x1a}
 C {devices/lab_pin.sym} 2020 -830 0 1 {name=l129 lab=vdd}
 C {devices/lab_pin.sym} 2020 -770 0 1 {name=l130 lab=t1}
 C {devices/lab_pin.sym} 2020 -800 0 1 {name=l131 lab=vdd}
-T {1.5/0.15: its PMOS senses the ramp and pulls t up} 2060 -810 0 0 0.2 0.2 {}
+T {4/0.15: senses the ramp and drives t with its wiring sharply} 2060 -810 0 0 0.2 0.2 {}
 T {Cell 1, half B} 2310 -1310 0 0 0.25 0.25 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2330 -1250 0 0 {name=MP1B
 W=0.42
@@ -454,7 +454,7 @@ C {devices/lab_pin.sym} 2350 -1280 0 1 {name=l133 lab=vdd}
 C {devices/lab_pin.sym} 2350 -1220 0 1 {name=l134 lab=x1b}
 C {devices/lab_pin.sym} 2350 -1250 0 1 {name=l135 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 2330 -1160 0 0 {name=MW1B
-W=2
+W=1.5
 L=0.15
 nf=1
 mult=1
@@ -502,7 +502,7 @@ C {devices/lab_pin.sym} 2350 -920 0 1 {name=l149 lab=t1}
 C {devices/lab_pin.sym} 2350 -860 0 1 {name=l150 lab=vss}
 C {devices/lab_pin.sym} 2350 -890 0 1 {name=l151 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2330 -800 0 0 {name=MRP1B
-W=1.5
+W=4
 L=0.15
 nf=1
 mult=1
@@ -527,7 +527,7 @@ C {devices/lab_pin.sym} 2720 -1280 0 1 {name=l157 lab=vdd}
 C {devices/lab_pin.sym} 2720 -1220 0 1 {name=l158 lab=x2a}
 C {devices/lab_pin.sym} 2720 -1250 0 1 {name=l159 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 2700 -1160 0 0 {name=MW2A
-W=2
+W=1.5
 L=0.15
 nf=1
 mult=1
@@ -575,7 +575,7 @@ C {devices/lab_pin.sym} 2720 -920 0 1 {name=l173 lab=t2}
 C {devices/lab_pin.sym} 2720 -860 0 1 {name=l174 lab=vss}
 C {devices/lab_pin.sym} 2720 -890 0 1 {name=l175 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2700 -800 0 0 {name=MRP2A
-W=1.5
+W=4
 L=0.15
 nf=1
 mult=1
@@ -600,7 +600,7 @@ C {devices/lab_pin.sym} 3050 -1280 0 1 {name=l181 lab=vdd}
 C {devices/lab_pin.sym} 3050 -1220 0 1 {name=l182 lab=x2b}
 C {devices/lab_pin.sym} 3050 -1250 0 1 {name=l183 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 3030 -1160 0 0 {name=MW2B
-W=2
+W=1.5
 L=0.15
 nf=1
 mult=1
@@ -648,7 +648,7 @@ C {devices/lab_pin.sym} 3050 -920 0 1 {name=l197 lab=t2}
 C {devices/lab_pin.sym} 3050 -860 0 1 {name=l198 lab=vss}
 C {devices/lab_pin.sym} 3050 -890 0 1 {name=l199 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 3030 -800 0 0 {name=MRP2B
-W=1.5
+W=4
 L=0.15
 nf=1
 mult=1
@@ -673,7 +673,7 @@ C {devices/lab_pin.sym} 3420 -1280 0 1 {name=l205 lab=vdd}
 C {devices/lab_pin.sym} 3420 -1220 0 1 {name=l206 lab=x3a}
 C {devices/lab_pin.sym} 3420 -1250 0 1 {name=l207 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 3400 -1160 0 0 {name=MW3A
-W=2
+W=1.5
 L=0.15
 nf=1
 mult=1
@@ -721,7 +721,7 @@ C {devices/lab_pin.sym} 3420 -920 0 1 {name=l221 lab=t3}
 C {devices/lab_pin.sym} 3420 -860 0 1 {name=l222 lab=vss}
 C {devices/lab_pin.sym} 3420 -890 0 1 {name=l223 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 3400 -800 0 0 {name=MRP3A
-W=1.5
+W=4
 L=0.15
 nf=1
 mult=1
@@ -746,7 +746,7 @@ C {devices/lab_pin.sym} 3750 -1280 0 1 {name=l229 lab=vdd}
 C {devices/lab_pin.sym} 3750 -1220 0 1 {name=l230 lab=x3b}
 C {devices/lab_pin.sym} 3750 -1250 0 1 {name=l231 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 3730 -1160 0 0 {name=MW3B
-W=2
+W=1.5
 L=0.15
 nf=1
 mult=1
@@ -794,7 +794,7 @@ C {devices/lab_pin.sym} 3750 -920 0 1 {name=l245 lab=t3}
 C {devices/lab_pin.sym} 3750 -860 0 1 {name=l246 lab=vss}
 C {devices/lab_pin.sym} 3750 -890 0 1 {name=l247 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 3730 -800 0 0 {name=MRP3B
-W=1.5
+W=4
 L=0.15
 nf=1
 mult=1
@@ -819,7 +819,7 @@ C {devices/lab_pin.sym} 4120 -1280 0 1 {name=l253 lab=vdd}
 C {devices/lab_pin.sym} 4120 -1220 0 1 {name=l254 lab=x4a}
 C {devices/lab_pin.sym} 4120 -1250 0 1 {name=l255 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 4100 -1160 0 0 {name=MW4A
-W=2
+W=1.5
 L=0.15
 nf=1
 mult=1
@@ -867,7 +867,7 @@ C {devices/lab_pin.sym} 4120 -920 0 1 {name=l269 lab=t4}
 C {devices/lab_pin.sym} 4120 -860 0 1 {name=l270 lab=vss}
 C {devices/lab_pin.sym} 4120 -890 0 1 {name=l271 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 4100 -800 0 0 {name=MRP4A
-W=1.5
+W=4
 L=0.15
 nf=1
 mult=1
@@ -892,7 +892,7 @@ C {devices/lab_pin.sym} 4450 -1280 0 1 {name=l277 lab=vdd}
 C {devices/lab_pin.sym} 4450 -1220 0 1 {name=l278 lab=x4b}
 C {devices/lab_pin.sym} 4450 -1250 0 1 {name=l279 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 4430 -1160 0 0 {name=MW4B
-W=2
+W=1.5
 L=0.15
 nf=1
 mult=1
@@ -940,7 +940,7 @@ C {devices/lab_pin.sym} 4450 -920 0 1 {name=l293 lab=t4}
 C {devices/lab_pin.sym} 4450 -860 0 1 {name=l294 lab=vss}
 C {devices/lab_pin.sym} 4450 -890 0 1 {name=l295 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 4430 -800 0 0 {name=MRP4B
-W=1.5
+W=4
 L=0.15
 nf=1
 mult=1
@@ -965,7 +965,7 @@ C {devices/lab_pin.sym} 4820 -1280 0 1 {name=l301 lab=vdd}
 C {devices/lab_pin.sym} 4820 -1220 0 1 {name=l302 lab=xda}
 C {devices/lab_pin.sym} 4820 -1250 0 1 {name=l303 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 4800 -1160 0 0 {name=MWDA
-W=2
+W=1.5
 L=0.15
 nf=1
 mult=1
@@ -1001,7 +1001,7 @@ C {devices/lab_pin.sym} 5150 -1280 0 1 {name=l313 lab=vdd}
 C {devices/lab_pin.sym} 5150 -1220 0 1 {name=l314 lab=xdb}
 C {devices/lab_pin.sym} 5150 -1250 0 1 {name=l315 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 5130 -1160 0 0 {name=MWDB
-W=2
+W=1.5
 L=0.15
 nf=1
 mult=1
@@ -1026,7 +1026,7 @@ C {devices/lab_pin.sym} 5150 -1040 0 1 {name=l322 lab=vss}
 C {devices/lab_pin.sym} 5150 -1070 0 1 {name=l323 lab=vss}
 T {Tap 1: t0 to sw1, two inverters} 1280 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 300 0 0 {name=MBAN1
-W=1
+W=2
 L=0.15
 nf=1
 mult=1
@@ -1037,9 +1037,9 @@ C {devices/lab_pin.sym} 1280 300 0 0 {name=l324 lab=t0}
 C {devices/lab_pin.sym} 1320 270 0 1 {name=l325 lab=ba1}
 C {devices/lab_pin.sym} 1320 330 0 1 {name=l326 lab=vss}
 C {devices/lab_pin.sym} 1320 300 0 1 {name=l327 lab=vss}
-T {first stage, one size for every tap} 1360 290 0 0 0.2 0.2 {}
+T {2/1: skewed to the rising t; 3 um of gate is all that t can carry} 1360 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 390 0 0 {name=MBAP1
-W=2
+W=1
 L=0.15
 nf=1
 mult=1
@@ -1051,7 +1051,7 @@ C {devices/lab_pin.sym} 1320 360 0 1 {name=l329 lab=vdd}
 C {devices/lab_pin.sym} 1320 420 0 1 {name=l330 lab=ba1}
 C {devices/lab_pin.sym} 1320 390 0 1 {name=l331 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 480 0 0 {name=MBDN1
-W=2
+W=1.28
 L=0.15
 nf=1
 mult=1
@@ -1062,9 +1062,9 @@ C {devices/lab_pin.sym} 1280 480 0 0 {name=l332 lab=ba1}
 C {devices/lab_pin.sym} 1320 450 0 1 {name=l333 lab=bd1}
 C {devices/lab_pin.sym} 1320 510 0 1 {name=l334 lab=vss}
 C {devices/lab_pin.sym} 1320 480 0 1 {name=l335 lab=vss}
-T {dummy load: delays the two-inverter taps by one stage} 1360 470 0 0 0.2 0.2 {}
+T {1.28/2.56: dummy load, matches this tap to the three-inverter ones} 1360 470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 570 0 0 {name=MBDP1
-W=4
+W=2.56
 L=0.15
 nf=1
 mult=1
@@ -1076,7 +1076,7 @@ C {devices/lab_pin.sym} 1320 540 0 1 {name=l337 lab=vdd}
 C {devices/lab_pin.sym} 1320 600 0 1 {name=l338 lab=bd1}
 C {devices/lab_pin.sym} 1320 570 0 1 {name=l339 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 660 0 0 {name=MBBN1
-W=2
+W=2.4
 L=0.15
 nf=1
 mult=1
@@ -1087,9 +1087,9 @@ C {devices/lab_pin.sym} 1280 660 0 0 {name=l340 lab=ba1}
 C {devices/lab_pin.sym} 1320 630 0 1 {name=l341 lab=sw1}
 C {devices/lab_pin.sym} 1320 690 0 1 {name=l342 lab=vss}
 C {devices/lab_pin.sym} 1320 660 0 1 {name=l343 lab=vss}
-T {output stage into one NAND and one NOR input} 1360 650 0 0 0.2 0.2 {}
+T {2.4/10.5: rising output into one NAND and one NOR input} 1360 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1300 750 0 0 {name=MBBP1
-W=4
+W=10.5
 L=0.15
 nf=1
 mult=1
@@ -1102,7 +1102,7 @@ C {devices/lab_pin.sym} 1320 780 0 1 {name=l346 lab=sw1}
 C {devices/lab_pin.sym} 1320 750 0 1 {name=l347 lab=vdd}
 T {Tap 2: t1 to sw2, three inverters} 1980 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 300 0 0 {name=MBAN2
-W=1
+W=2
 L=0.15
 nf=1
 mult=1
@@ -1114,7 +1114,7 @@ C {devices/lab_pin.sym} 2020 270 0 1 {name=l349 lab=ba2}
 C {devices/lab_pin.sym} 2020 330 0 1 {name=l350 lab=vss}
 C {devices/lab_pin.sym} 2020 300 0 1 {name=l351 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 390 0 0 {name=MBAP2
-W=2
+W=1
 L=0.15
 nf=1
 mult=1
@@ -1137,9 +1137,9 @@ C {devices/lab_pin.sym} 1980 480 0 0 {name=l356 lab=ba2}
 C {devices/lab_pin.sym} 2020 450 0 1 {name=l357 lab=bc2}
 C {devices/lab_pin.sym} 2020 510 0 1 {name=l358 lab=vss}
 C {devices/lab_pin.sym} 2020 480 0 1 {name=l359 lab=vss}
-T {middle stage, as the first} 2060 470 0 0 0.2 0.2 {}
+T {1/2.9: middle stage, skewed to its rising edge} 2060 470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 570 0 0 {name=MBCP2
-W=2
+W=2.9
 L=0.15
 nf=1
 mult=1
@@ -1151,7 +1151,7 @@ C {devices/lab_pin.sym} 2020 540 0 1 {name=l361 lab=vdd}
 C {devices/lab_pin.sym} 2020 600 0 1 {name=l362 lab=bc2}
 C {devices/lab_pin.sym} 2020 570 0 1 {name=l363 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 2000 660 0 0 {name=MBBN2
-W=2
+W=3.2
 L=0.15
 nf=1
 mult=1
@@ -1162,8 +1162,9 @@ C {devices/lab_pin.sym} 1980 660 0 0 {name=l364 lab=bc2}
 C {devices/lab_pin.sym} 2020 630 0 1 {name=l365 lab=sw2}
 C {devices/lab_pin.sym} 2020 690 0 1 {name=l366 lab=vss}
 C {devices/lab_pin.sym} 2020 660 0 1 {name=l367 lab=vss}
+T {3.2/2.3: falling output, skewed to it} 2060 650 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2000 750 0 0 {name=MBBP2
-W=4
+W=2.3
 L=0.15
 nf=1
 mult=1
@@ -1176,7 +1177,7 @@ C {devices/lab_pin.sym} 2020 780 0 1 {name=l370 lab=sw2}
 C {devices/lab_pin.sym} 2020 750 0 1 {name=l371 lab=vdd}
 T {Tap 3: t2 to sw3, two inverters} 2680 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2700 300 0 0 {name=MBAN3
-W=1
+W=2
 L=0.15
 nf=1
 mult=1
@@ -1188,7 +1189,7 @@ C {devices/lab_pin.sym} 2720 270 0 1 {name=l373 lab=ba3}
 C {devices/lab_pin.sym} 2720 330 0 1 {name=l374 lab=vss}
 C {devices/lab_pin.sym} 2720 300 0 1 {name=l375 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2700 390 0 0 {name=MBAP3
-W=2
+W=1
 L=0.15
 nf=1
 mult=1
@@ -1200,7 +1201,7 @@ C {devices/lab_pin.sym} 2720 360 0 1 {name=l377 lab=vdd}
 C {devices/lab_pin.sym} 2720 420 0 1 {name=l378 lab=ba3}
 C {devices/lab_pin.sym} 2720 390 0 1 {name=l379 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 2700 480 0 0 {name=MBDN3
-W=2
+W=1.6
 L=0.15
 nf=1
 mult=1
@@ -1211,8 +1212,9 @@ C {devices/lab_pin.sym} 2680 480 0 0 {name=l380 lab=ba3}
 C {devices/lab_pin.sym} 2720 450 0 1 {name=l381 lab=bd3}
 C {devices/lab_pin.sym} 2720 510 0 1 {name=l382 lab=vss}
 C {devices/lab_pin.sym} 2720 480 0 1 {name=l383 lab=vss}
+T {1.6/3.2: dummy load, matches this tap to the three-inverter ones} 2760 470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2700 570 0 0 {name=MBDP3
-W=4
+W=3.2
 L=0.15
 nf=1
 mult=1
@@ -1224,7 +1226,7 @@ C {devices/lab_pin.sym} 2720 540 0 1 {name=l385 lab=vdd}
 C {devices/lab_pin.sym} 2720 600 0 1 {name=l386 lab=bd3}
 C {devices/lab_pin.sym} 2720 570 0 1 {name=l387 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 2700 660 0 0 {name=MBBN3
-W=2
+W=2.4
 L=0.15
 nf=1
 mult=1
@@ -1236,7 +1238,7 @@ C {devices/lab_pin.sym} 2720 630 0 1 {name=l389 lab=sw3}
 C {devices/lab_pin.sym} 2720 690 0 1 {name=l390 lab=vss}
 C {devices/lab_pin.sym} 2720 660 0 1 {name=l391 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 2700 750 0 0 {name=MBBP3
-W=4
+W=10.5
 L=0.15
 nf=1
 mult=1
@@ -1249,7 +1251,7 @@ C {devices/lab_pin.sym} 2720 780 0 1 {name=l394 lab=sw3}
 C {devices/lab_pin.sym} 2720 750 0 1 {name=l395 lab=vdd}
 T {Tap 4: t3 to sw4, three inverters} 3380 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3400 300 0 0 {name=MBAN4
-W=1
+W=2
 L=0.15
 nf=1
 mult=1
@@ -1261,7 +1263,7 @@ C {devices/lab_pin.sym} 3420 270 0 1 {name=l397 lab=ba4}
 C {devices/lab_pin.sym} 3420 330 0 1 {name=l398 lab=vss}
 C {devices/lab_pin.sym} 3420 300 0 1 {name=l399 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 3400 390 0 0 {name=MBAP4
-W=2
+W=1
 L=0.15
 nf=1
 mult=1
@@ -1285,7 +1287,7 @@ C {devices/lab_pin.sym} 3420 450 0 1 {name=l405 lab=bc4}
 C {devices/lab_pin.sym} 3420 510 0 1 {name=l406 lab=vss}
 C {devices/lab_pin.sym} 3420 480 0 1 {name=l407 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 3400 570 0 0 {name=MBCP4
-W=2
+W=2.9
 L=0.15
 nf=1
 mult=1
@@ -1297,7 +1299,7 @@ C {devices/lab_pin.sym} 3420 540 0 1 {name=l409 lab=vdd}
 C {devices/lab_pin.sym} 3420 600 0 1 {name=l410 lab=bc4}
 C {devices/lab_pin.sym} 3420 570 0 1 {name=l411 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 3400 660 0 0 {name=MBBN4
-W=2
+W=3.2
 L=0.15
 nf=1
 mult=1
@@ -1309,7 +1311,7 @@ C {devices/lab_pin.sym} 3420 630 0 1 {name=l413 lab=sw4}
 C {devices/lab_pin.sym} 3420 690 0 1 {name=l414 lab=vss}
 C {devices/lab_pin.sym} 3420 660 0 1 {name=l415 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 3400 750 0 0 {name=MBBP4
-W=4
+W=2.3
 L=0.15
 nf=1
 mult=1
@@ -1322,7 +1324,7 @@ C {devices/lab_pin.sym} 3420 780 0 1 {name=l418 lab=sw4}
 C {devices/lab_pin.sym} 3420 750 0 1 {name=l419 lab=vdd}
 T {Tap 5: t4 to sw5, two inverters} 4080 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4100 300 0 0 {name=MBAN5
-W=1
+W=2
 L=0.15
 nf=1
 mult=1
@@ -1334,7 +1336,7 @@ C {devices/lab_pin.sym} 4120 270 0 1 {name=l421 lab=ba5}
 C {devices/lab_pin.sym} 4120 330 0 1 {name=l422 lab=vss}
 C {devices/lab_pin.sym} 4120 300 0 1 {name=l423 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 4100 390 0 0 {name=MBAP5
-W=2
+W=1
 L=0.15
 nf=1
 mult=1
@@ -1346,7 +1348,7 @@ C {devices/lab_pin.sym} 4120 360 0 1 {name=l425 lab=vdd}
 C {devices/lab_pin.sym} 4120 420 0 1 {name=l426 lab=ba5}
 C {devices/lab_pin.sym} 4120 390 0 1 {name=l427 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 4100 480 0 0 {name=MBDN5
-W=2
+W=1.46
 L=0.15
 nf=1
 mult=1
@@ -1357,8 +1359,9 @@ C {devices/lab_pin.sym} 4080 480 0 0 {name=l428 lab=ba5}
 C {devices/lab_pin.sym} 4120 450 0 1 {name=l429 lab=bd5}
 C {devices/lab_pin.sym} 4120 510 0 1 {name=l430 lab=vss}
 C {devices/lab_pin.sym} 4120 480 0 1 {name=l431 lab=vss}
+T {1.46/2.92: dummy load, matches this tap to the three-inverter ones} 4160 470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4100 570 0 0 {name=MBDP5
-W=4
+W=2.92
 L=0.15
 nf=1
 mult=1
@@ -1370,7 +1373,7 @@ C {devices/lab_pin.sym} 4120 540 0 1 {name=l433 lab=vdd}
 C {devices/lab_pin.sym} 4120 600 0 1 {name=l434 lab=bd5}
 C {devices/lab_pin.sym} 4120 570 0 1 {name=l435 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 4100 660 0 0 {name=MBBN5
-W=2
+W=2.4
 L=0.15
 nf=1
 mult=1
@@ -1382,7 +1385,7 @@ C {devices/lab_pin.sym} 4120 630 0 1 {name=l437 lab=sw5}
 C {devices/lab_pin.sym} 4120 690 0 1 {name=l438 lab=vss}
 C {devices/lab_pin.sym} 4120 660 0 1 {name=l439 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 4100 750 0 0 {name=MBBP5
-W=4
+W=10.5
 L=0.15
 nf=1
 mult=1
@@ -1395,7 +1398,7 @@ C {devices/lab_pin.sym} 4120 780 0 1 {name=l442 lab=sw5}
 C {devices/lab_pin.sym} 4120 750 0 1 {name=l443 lab=vdd}
 T {End taps: former inputs that sw1 and sw5 lack} 5480 240 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 5500 300 0 0 {name=MDUM1P
-W=5
+W=24
 L=0.15
 nf=1
 mult=1
@@ -1406,9 +1409,9 @@ C {devices/lab_pin.sym} 5480 300 0 0 {name=l444 lab=sw1}
 C {devices/lab_pin.sym} 5520 270 0 1 {name=l445 lab=vdd}
 C {devices/lab_pin.sym} 5520 330 0 1 {name=l446 lab=vdd}
 C {devices/lab_pin.sym} 5520 300 0 1 {name=l447 lab=vdd}
-T {5/0.15: as former_nor M4} 5560 290 0 0 0.2 0.2 {}
+T {24/0.15: as the NOR former's series PMOS} 5560 290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 5500 390 0 0 {name=MDUM1N
-W=0.6
+W=4
 L=0.15
 nf=1
 mult=1
@@ -1419,9 +1422,9 @@ C {devices/lab_pin.sym} 5480 390 0 0 {name=l448 lab=sw1}
 C {devices/lab_pin.sym} 5520 360 0 1 {name=l449 lab=vss}
 C {devices/lab_pin.sym} 5520 420 0 1 {name=l450 lab=vss}
 C {devices/lab_pin.sym} 5520 390 0 1 {name=l451 lab=vss}
-T {0.6/0.15: as former_nor M1} 5560 380 0 0 0.2 0.2 {}
+T {4/0.15: with the PMOS, the load of a NOR input on sw1} 5560 380 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 5500 480 0 0 {name=MDUM5P
-W=1.5
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -1432,9 +1435,9 @@ C {devices/lab_pin.sym} 5480 480 0 0 {name=l452 lab=sw5}
 C {devices/lab_pin.sym} 5520 450 0 1 {name=l453 lab=vdd}
 C {devices/lab_pin.sym} 5520 510 0 1 {name=l454 lab=vdd}
 C {devices/lab_pin.sym} 5520 480 0 1 {name=l455 lab=vdd}
-T {1.5/0.15: as former_nand M4} 5560 470 0 0 0.2 0.2 {}
+T {0.42/0.15: smallest, sw5 is already as slow as sw3} 5560 470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 5500 570 0 0 {name=MDUM5N
-W=2
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -1445,4 +1448,3 @@ C {devices/lab_pin.sym} 5480 570 0 0 {name=l456 lab=sw5}
 C {devices/lab_pin.sym} 5520 540 0 1 {name=l457 lab=vss}
 C {devices/lab_pin.sym} 5520 600 0 1 {name=l458 lab=vss}
 C {devices/lab_pin.sym} 5520 570 0 1 {name=l459 lab=vss}
-T {2/0.15: as former_nand M2} 5560 560 0 0 0.2 0.2 {}

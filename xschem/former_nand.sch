@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Positive-lobe former: out is low from the rise of a to the fall of b} 0 -420 0 0 0.3 0.3 {}
-T {Load: one PMOS branch of the combiner (5 fingers, 8 um of gate) and 5 fF of wire} 0 -390 0 0 0.25 0.25 {}
+T {Load: one PMOS branch of the combiner (5 fingers, 16.5 um of gate) and 5 fF of wire} 0 -390 0 0 0.25 0.25 {}
 C {devices/iopin.sym} 40 -320 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} 40 -290 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} 40 -240 0 0 {name=p3 lab=a}
@@ -23,9 +23,9 @@ C {devices/lab_pin.sym} 280 -280 0 0 {name=l1 lab=a}
 C {devices/lab_pin.sym} 320 -310 0 1 {name=l2 lab=vdd}
 C {devices/lab_pin.sym} 320 -280 0 1 {name=l3 lab=vdd}
 C {devices/lab_pin.sym} 320 -250 0 1 {name=l4 lab=out}
-T {1.5/0.15: pull-up sized with the series pull-down for a mid-rail trip point} 360 -290 0 0 0.2 0.2 {}
+T {1.5/0.15: only holds out high before the window, kept small to spare the odd taps} 360 -290 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -180 0 0 {name=M4
-W=1.5
+W=3.3
 L=0.15
 nf=1
 mult=1
@@ -36,9 +36,9 @@ C {devices/lab_pin.sym} 280 -180 0 0 {name=l5 lab=b}
 C {devices/lab_pin.sym} 320 -210 0 1 {name=l6 lab=vdd}
 C {devices/lab_pin.sym} 320 -180 0 1 {name=l7 lab=vdd}
 C {devices/lab_pin.sym} 320 -150 0 1 {name=l8 lab=out}
-T {1.5/0.15: closing edge, about 31 ps current-edge sigma into the branch gate} 360 -190 0 0 0.2 0.2 {}
+T {3.3/0.15: closing edge. A PMOS closes a PMOS lobe, so its tail tracks the branch over corners} 360 -190 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -80 0 0 {name=M1
-W=2
+W=4
 L=0.15
 nf=1
 mult=1
@@ -49,9 +49,9 @@ C {devices/lab_pin.sym} 280 -80 0 0 {name=l9 lab=a}
 C {devices/lab_pin.sym} 320 -110 0 1 {name=l10 lab=out}
 C {devices/lab_pin.sym} 320 -80 0 1 {name=l11 lab=vss}
 C {devices/lab_pin.sym} 320 -50 0 1 {name=l12 lab=stack}
-T {2/0.15: opening input on top of the stack, so the window opens at full drive} 360 -90 0 0 0.2 0.2 {}
+T {4/0.15: opening input on top of the stack. Sized against the NOR pull-up to hold P and N lobes equal from ss to ff} 360 -90 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 20 0 0 {name=M2
-W=2
+W=4
 L=0.15
 nf=1
 mult=1
@@ -62,4 +62,4 @@ C {devices/lab_pin.sym} 280 20 0 0 {name=l13 lab=b}
 C {devices/lab_pin.sym} 320 -10 0 1 {name=l14 lab=stack}
 C {devices/lab_pin.sym} 320 20 0 1 {name=l15 lab=vss}
 C {devices/lab_pin.sym} 320 50 0 1 {name=l16 lab=vss}
-T {2/0.15: held on through the window, equal to M1 for a symmetric stack} 360 10 0 0 0.2 0.2 {}
+T {4/0.15: held on through the window, equal to M1 for a symmetric stack} 360 10 0 0 0.2 0.2 {}
