@@ -10,9 +10,9 @@ CORE_PARTS := delay_line former_nand former_nor combiner
 
 XSCHEM_NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all tools netlists budget sim check test signoff clean former
+.PHONY: all tools netlists layout budget sim check test signoff clean former
 
-all: netlists
+all: netlists layout
 
 netlists: $(BUILD)/spice/squarer.spice $(BUILD)/spice/pulse_core.spice $(BUILD)/spice/pulse_core_schematic.spice
 
@@ -39,6 +39,15 @@ $(BUILD)/spice/pulse_core_schematic.spice: spice/pulse_core.spice $(CORE_PARTS:%
 	@mkdir -p $(BUILD)/spice
 	tclsh scripts/cell_netlist.tcl $@ pulse_core pulse_core_schematic $(CORE_PARTS:%=$(BUILD)/xschem/%.spice) spice/pulse_core.spice
 
+# Draw the core in Magic
+MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
+layout: $(BUILD)/layout/pulse_core.gds
+$(BUILD)/layout/pulse_core.gds: layout/pulse_core.tcl
+	@mkdir -p $(BUILD)/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pulse_core.tcl $(BUILD)/layout < /dev/null > $(BUILD)/layout/magic.log 2>&1 \
+	  || { tail -20 $(BUILD)/layout/magic.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no $@ (see $(BUILD)/layout/magic.log)"; exit 1; }
+
 # Install the plotting and Tcl packages that a fresh machine lacks.
 tools:
 	@command -v gnuplot >/dev/null && echo 'package require csv' | tclsh >/dev/null 2>&1 || { \
@@ -59,7 +68,7 @@ test:
 
 # Sign off every configuration; SIGNOFF FAIL or ERROR stops the build.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-signoff: netlists
+signoff: netlists layout
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \

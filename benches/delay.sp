@@ -3,8 +3,8 @@ Delay line steps
 .include $ROOT/spice/betuwa.spice
 .include $ROOT/spice/wire_loads.spice
 
-* trim code, set per run with --at code=N; the default is the typical code
-.param code=4
+* trim code, set per run with --at code=N; the default is the typical code of trim/codes.csv
+.param code=5
 
 * supply, firing on, trim code
 vdd vdd 0 {vdd}

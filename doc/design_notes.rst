@@ -61,8 +61,11 @@ Charge balance across corners
    PMOS and NMOS move apart across corners. The balance target is 8% at every
    corner, so this also stays open with the corners.
 
-Delay line
-----------
+Delay line, first design
+------------------------
+
+The notes in this section concern the first delay line, which the second
+design below replaced.
 
 Slow taps from single-stage starved cells
    The first delay line chained four single-stage starved cells and drove
@@ -112,6 +115,86 @@ Step mismatch
    stays open for the mismatch work. The step mismatch also unbalances the
    lobe charge, so 6 of 12 mismatch samples at typical miss the 12 dB
    rejection at 1 GHz.
+
+Where the step mismatch came from
+   ``make contributions`` shifts the threshold of each delay-line transistor
+   in turn by 10 mV (the kit's own ``delvto``), runs the ``delay`` bench at
+   tt_1v80_27c and scales each step's change to that device's threshold sigma
+   from the kit's mismatch model. On the first design it gave the table
+   below (ps of step sigma, the largest groups only). The tap buffers' input
+   NMOS (0.5/0.15 um, 44 mV) alone accounts for 10 to 16 ps, and the cells'
+   NMOS switches for 3 to 5.5 ps on the steps that end in a falling cell
+   output. The sum, 17.6, 11.1, 12.2 and 11.6 ps, agrees with the 30-sample
+   run (22.1, 11.3, 12.5 and 11.9 ps).
+
+   ========  ===========  ========  ======  ======  ======  ======
+   Group     W/L (um)     Vt sigma  Step 1  Step 2  Step 3  Step 4
+   ========  ===========  ========  ======  ======  ======  ======
+   MB1N      0.5/0.15     44.2 mV    16.34   10.61   11.05   11.06
+   MNW       1/0.15       20.4 mV     5.51    0.84    3.48    0.61
+   MB1P      1/0.15       15.1 mV     2.12    2.27    2.27    2.29
+   MBIASN    2/1           2.8 mV     1.26    0.14    1.37    0.08
+   MPW       2/0.15       10.7 mV     0.55    1.20    0.26    1.29
+   MB2N      2/0.15       11.2 mV     1.01    1.01    1.01    1.01
+   ========  ===========  ========  ======  ======  ======  ======
+
+Steps that split across corners
+   The first line's odd steps end in a falling cell output, set by the NMOS
+   starving current, and its even steps in a rising one, set by the PMOS
+   current. Each crossing is sensed by the next cell's switch on a slow ramp,
+   at a point near VDD minus the PMOS threshold for a rising input and near
+   the NMOS threshold for a falling one. Those points and the two currents
+   move apart across corners. At ff_1v90_85c the node-to-node delays were
+   132, 75, 100 and 75 ps at code 3, and at ss_1v70_m20c with code 7 they
+   were 137, 129, 108 and 129 ps. No sizing fixes this, because the
+   composition of the steps alternates.
+
+Delay line, second design
+-------------------------
+
+The second delay line makes every step of one starved fall and one restoring
+rise. Each cell is an NMOS-starved inverter whose node x falls at the starving
+current, sensed by a restoring inverter whose output t rises, so a cell passes
+a rising edge. All five taps t0 to t4 rise on the firing edge, and the tap
+buffers alternate in sense (two inverters for sw1, sw3 and sw5, three for sw2
+and sw4). The enable gate c1 = NOR(sq, fire_n) is a starved NAND of the
+inverted inputs with its own restoring inverter, so t0 has the edge of a cell
+output. Only NMOS devices are starved, so one bias diode sets every step.
+
+Equal steps at every corner
+   On the schematic without wiring the four steps of one run stayed within 1
+   to 2% of each other at tt_1v80_27c, ss_1v70_m20c and ff_1v90_85c at every
+   code, where the first design split by up to 45%.
+
+Fixed part of the step
+   With a small sensing inverter the step did not fall below 70 ps at
+   tt_1v80_27c and 95 ps at ss_1v70_m20c however large the starving current,
+   because the restoring inverter flipped only once x had fallen to about
+   0.4 V and then drove t slowly. The trim could then not reach 100 ps at
+   ss_1v70_m20c. A restoring PMOS of 4 um per half cell with a 0.5 um NMOS
+   flips earlier and drives t sharply, which brought the fastest code at
+   ss_1v70_m20c to 80 ps with the drawn wiring estimated.
+
+Wiring of an interleaved cell
+   The first drawing split each cell's devices into halves at the two ends of
+   the ABCD DCBA row and joined them with long wires. The extracted nodes x,
+   m and t then carried 23 to 35 fF of wiring against about 10 fF of devices,
+   and the extracted line gave 400 ps steps at code 4, unequal by up to 30%.
+   Each cell is now two half cells in parallel, each with its own local x and
+   m (about 1.2 fF of wiring each), placed in the interleave and joined only
+   at t, whose five nets are drawn to one length (8.6 to 9.0 fF).
+
+Trim law
+   A resistor string with switched segments (step linear in the code) failed
+   at ss_1v70_m20c, because its switches sit near 1 V, where neither an NMOS
+   nor a PMOS switch conducts well when cold. The code now removes fingers
+   of the bias diode through NMOS switches on its drain side, so the step is
+   close to linear in the diode width and no switch carries a mid-rail
+   voltage. The corners need a wide reach: at one code the step at
+   ss_1v70_m20c is 1.8 to 2.4 times the one at ff_1v90_85c, mostly from the
+   reference current (supply minus the diode's gate voltage, over a resistor
+   that is 14% high at ss and 15% low at ff). With a linear law the interval
+   between codes is therefore two to three times larger at ss than at ff.
 
 Against the budget
 ------------------

@@ -68,9 +68,9 @@ C {devices/lab_pin.sym} 420 -970 0 1 {name=l13 lab=vdd}
 C {devices/lab_pin.sym} 420 -910 0 1 {name=l14 lab=trimb0}
 C {devices/lab_pin.sym} 420 -940 0 1 {name=l15 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -850 0 0 {name=MDL0
-W=7.5
+W=5
 L=0.5
-nf=3
+nf=2
 mult=1
 model=nfet_01v8
 spiceprefix=X
@@ -79,7 +79,7 @@ C {devices/lab_pin.sym} 380 -850 0 0 {name=l16 lab=vbn}
 C {devices/lab_pin.sym} 420 -880 0 1 {name=l17 lab=leg0}
 C {devices/lab_pin.sym} 420 -820 0 1 {name=l18 lab=vss}
 C {devices/lab_pin.sym} 420 -850 0 1 {name=l19 lab=vss}
-T {7.5/0.5 in 3 unit fingers: diode leg, on while trim0 is low} 460 -860 0 0 0.2 0.2 {}
+T {5/0.5 in 2 unit fingers: diode leg, on while trim0 is low} 460 -860 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 -760 0 0 {name=MDS0
 W=2
 L=0.15
@@ -1201,7 +1201,7 @@ C {devices/lab_pin.sym} 2720 360 0 1 {name=l377 lab=vdd}
 C {devices/lab_pin.sym} 2720 420 0 1 {name=l378 lab=ba3}
 C {devices/lab_pin.sym} 2720 390 0 1 {name=l379 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 2700 480 0 0 {name=MBDN3
-W=1.6
+W=2.5
 L=0.15
 nf=1
 mult=1
@@ -1212,9 +1212,9 @@ C {devices/lab_pin.sym} 2680 480 0 0 {name=l380 lab=ba3}
 C {devices/lab_pin.sym} 2720 450 0 1 {name=l381 lab=bd3}
 C {devices/lab_pin.sym} 2720 510 0 1 {name=l382 lab=vss}
 C {devices/lab_pin.sym} 2720 480 0 1 {name=l383 lab=vss}
-T {1.6/3.2: dummy load, matches this tap to the three-inverter ones} 2760 470 0 0 0.2 0.2 {}
+T {2.5/5: dummy load, matches this tap to the three-inverter ones} 2760 470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2700 570 0 0 {name=MBDP3
-W=3.2
+W=5
 L=0.15
 nf=1
 mult=1
@@ -1348,7 +1348,7 @@ C {devices/lab_pin.sym} 4120 360 0 1 {name=l425 lab=vdd}
 C {devices/lab_pin.sym} 4120 420 0 1 {name=l426 lab=ba5}
 C {devices/lab_pin.sym} 4120 390 0 1 {name=l427 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 4100 480 0 0 {name=MBDN5
-W=1.46
+W=2.7
 L=0.15
 nf=1
 mult=1
@@ -1359,9 +1359,9 @@ C {devices/lab_pin.sym} 4080 480 0 0 {name=l428 lab=ba5}
 C {devices/lab_pin.sym} 4120 450 0 1 {name=l429 lab=bd5}
 C {devices/lab_pin.sym} 4120 510 0 1 {name=l430 lab=vss}
 C {devices/lab_pin.sym} 4120 480 0 1 {name=l431 lab=vss}
-T {1.46/2.92: dummy load, matches this tap to the three-inverter ones} 4160 470 0 0 0.2 0.2 {}
+T {2.7/5.4: dummy load, matches this tap to the three-inverter ones} 4160 470 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4100 570 0 0 {name=MBDP5
-W=2.92
+W=5.4
 L=0.15
 nf=1
 mult=1
