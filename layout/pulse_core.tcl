@@ -112,16 +112,16 @@ set transistors {
     MDUM5P p  vdd     sw5     vdd    0.42  0.15  1  1
     MDUM5N n  vss     sw5     vss    0.42  0.15  1  1
 
-    MP1A   p  drain   p1      vdd    3.3   0.15  1  1
-    MP1B   p  drain   p1      vdd    3.3   0.15  1  1
-    MP1C   p  vdd     p1      vdd    3.3   0.15  1  1
-    MP1D   p  vdd     p1      vdd    3.3   0.15  1  1
-    MP1E   p  vdd     p1      vdd    3.3   0.15  1  1
-    MP3A   p  drain   p3      vdd    3.3   0.15  1  1
-    MP3B   p  drain   p3      vdd    3.3   0.15  1  1
-    MP3C   p  drain   p3      vdd    3.3   0.15  1  1
-    MP3D   p  drain   p3      vdd    3.3   0.15  1  1
-    MP3E   p  drain   p3      vdd    3.3   0.15  1  1
+    MP1A   p  drain   p1      vdd    3.5   0.15  1  1
+    MP1B   p  drain   p1      vdd    3.5   0.15  1  1
+    MP1C   p  vdd     p1      vdd    3.5   0.15  1  1
+    MP1D   p  vdd     p1      vdd    3.5   0.15  1  1
+    MP1E   p  vdd     p1      vdd    3.5   0.15  1  1
+    MP3A   p  drain   p3      vdd    3.5   0.15  1  1
+    MP3B   p  drain   p3      vdd    3.5   0.15  1  1
+    MP3C   p  drain   p3      vdd    3.5   0.15  1  1
+    MP3D   p  drain   p3      vdd    3.5   0.15  1  1
+    MP3E   p  drain   p3      vdd    3.5   0.15  1  1
     MN2A   n  drain   n2      vss    1.3   0.28  1  1
     MN2B   n  drain   n2      vss    1.3   0.28  1  1
     MN2C   n  drain   n2      vss    1.3   0.28  1  1

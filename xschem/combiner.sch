@@ -14,7 +14,7 @@ C {devices/ipin.sym} 40 -480 0 0 {name=p5 lab=p3}
 C {devices/ipin.sym} 40 -450 0 0 {name=p6 lab=n4}
 C {devices/opin.sym} 40 -420 0 0 {name=p7 lab=out}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -560 0 0 {name=MP1A
-W=3.3
+W=3.5
 L=0.15
 nf=1
 mult=1
@@ -26,7 +26,7 @@ C {devices/lab_pin.sym} 320 -530 0 1 {name=l2 lab=drain}
 C {devices/lab_pin.sym} 320 -590 0 1 {name=l3 lab=vdd}
 C {devices/lab_pin.sym} 320 -560 0 1 {name=l4 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 420 -560 0 0 {name=MP1B
-W=3.3
+W=3.5
 L=0.15
 nf=1
 mult=1
@@ -38,7 +38,7 @@ C {devices/lab_pin.sym} 440 -530 0 1 {name=l6 lab=drain}
 C {devices/lab_pin.sym} 440 -590 0 1 {name=l7 lab=vdd}
 C {devices/lab_pin.sym} 440 -560 0 1 {name=l8 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 540 -560 0 0 {name=MP1C
-W=3.3
+W=3.5
 L=0.15
 nf=1
 mult=1
@@ -50,7 +50,7 @@ C {devices/lab_pin.sym} 560 -530 0 1 {name=l10 lab=vdd}
 C {devices/lab_pin.sym} 560 -590 0 1 {name=l11 lab=vdd}
 C {devices/lab_pin.sym} 560 -560 0 1 {name=l12 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 660 -560 0 0 {name=MP1D
-W=3.3
+W=3.5
 L=0.15
 nf=1
 mult=1
@@ -62,7 +62,7 @@ C {devices/lab_pin.sym} 680 -530 0 1 {name=l14 lab=vdd}
 C {devices/lab_pin.sym} 680 -590 0 1 {name=l15 lab=vdd}
 C {devices/lab_pin.sym} 680 -560 0 1 {name=l16 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 780 -560 0 0 {name=MP1E
-W=3.3
+W=3.5
 L=0.15
 nf=1
 mult=1
@@ -75,7 +75,7 @@ C {devices/lab_pin.sym} 800 -590 0 1 {name=l19 lab=vdd}
 C {devices/lab_pin.sym} 800 -560 0 1 {name=l20 lab=vdd}
 T {MP1A-B on drain, MP1C-E dummies (drain on vdd): outer weight 2/5 puts the 1 GHz null of the four-tap sum near its minimum} 300 -620 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 300 -420 0 0 {name=MP3A
-W=3.3
+W=3.5
 L=0.15
 nf=1
 mult=1
@@ -87,7 +87,7 @@ C {devices/lab_pin.sym} 320 -390 0 1 {name=l22 lab=drain}
 C {devices/lab_pin.sym} 320 -450 0 1 {name=l23 lab=vdd}
 C {devices/lab_pin.sym} 320 -420 0 1 {name=l24 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 420 -420 0 0 {name=MP3B
-W=3.3
+W=3.5
 L=0.15
 nf=1
 mult=1
@@ -99,7 +99,7 @@ C {devices/lab_pin.sym} 440 -390 0 1 {name=l26 lab=drain}
 C {devices/lab_pin.sym} 440 -450 0 1 {name=l27 lab=vdd}
 C {devices/lab_pin.sym} 440 -420 0 1 {name=l28 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 540 -420 0 0 {name=MP3C
-W=3.3
+W=3.5
 L=0.15
 nf=1
 mult=1
@@ -111,7 +111,7 @@ C {devices/lab_pin.sym} 560 -390 0 1 {name=l30 lab=drain}
 C {devices/lab_pin.sym} 560 -450 0 1 {name=l31 lab=vdd}
 C {devices/lab_pin.sym} 560 -420 0 1 {name=l32 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 660 -420 0 0 {name=MP3D
-W=3.3
+W=3.5
 L=0.15
 nf=1
 mult=1
@@ -123,7 +123,7 @@ C {devices/lab_pin.sym} 680 -390 0 1 {name=l34 lab=drain}
 C {devices/lab_pin.sym} 680 -450 0 1 {name=l35 lab=vdd}
 C {devices/lab_pin.sym} 680 -420 0 1 {name=l36 lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 780 -420 0 0 {name=MP3E
-W=3.3
+W=3.5
 L=0.15
 nf=1
 mult=1
@@ -134,7 +134,7 @@ C {devices/lab_pin.sym} 760 -420 0 0 {name=l37 lab=p3}
 C {devices/lab_pin.sym} 800 -390 0 1 {name=l38 lab=drain}
 C {devices/lab_pin.sym} 800 -450 0 1 {name=l39 lab=vdd}
 C {devices/lab_pin.sym} 800 -420 0 1 {name=l40 lab=vdd}
-T {3.3/0.15 unit: sets P against N lobe charge (2.2 mA inner peak at tt). 8.3 mV threshold sigma, outer branch 0.9% charge sigma (1.3% at ss)} 300 -480 0 0 0.2 0.2 {}
+T {3.5/0.15 unit: sets P against N lobe charge on the drawn core (-2.8% net at tt). 8 mV threshold sigma, outer branch about 0.9% charge sigma} 300 -480 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -240 0 0 {name=MN2A
 W=1.3
 L=0.28
