@@ -123,3 +123,145 @@ row comes with the control logic.
      - The budget has a line for tx_control and the clk_sq wire. Both typical power runs must include
        its routed cells, clocked by clk_sq.
      - ``make budget`` (power lines), pending ``power_with_control``.
+
+Third review
+------------
+
+The first-cut generator was read as netlists and waveforms, its benches were
+rerun at the slow and fast corners with the highest and lowest codes, and the
+plan for the corner, layout, model and control work was read against the built
+design. The cases below are stated in this project's words. The covering runs
+are those of the second delay line, which findings 12 and 13 led to.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 12
+     - The devices that sense the slow tap ramps are small NMOS of 30 to 52 mV threshold sigma, so a
+       step's sigma reaches 11.8% (22% for step 1), and 6 of 12 pulse samples at typical fall below
+       12 dB at 1 GHz.
+     - breaks step_mismatch, lf_rejection
+     - A contribution table came first (``make contributions``, in ``doc/design_notes.rst``). The
+       second delay line senses each ramp once, with the restoring inverter's PMOS, and its tap buffers
+       see sharp edges.
+     - ``step_mismatch`` and ``step_mismatch_1``, ``_3``, ``_4`` (30 samples), ``lf_rejection``
+       (12 samples at three corners), both on the extracted core.
+   * - 13
+     - Code 7 at ss_1v70_m20c leaves the peak at 3.7 GHz, and at ff_1v90_85c the odd steps (NMOS set)
+       run up to 50% longer than the even ones (PMOS set). Interleaving lengthens the chain nets.
+     - breaks psd_peak at ss and ff
+     - Every step of the second line holds one starved fall and one restoring rise, so the four steps
+       track at every corner. The code removes bias-diode fingers, the fixed part of the step was cut,
+       and each cell is two local half cells joined only at t, with t nets of one length.
+     - The ``trim`` bench and its ``trim_code`` row at three corners, ``core_step_spread`` in
+       ``signoff/pulse_core.toml``, ``make crossings``, ``psd_peak`` on the extracted core.
+   * - 14
+     - A 4% step sigma leaves too little for 12 dB in every sample at ss and ff, where the nominal pulse
+       already carries an odd-even split and a 7% net charge. Step 1 spreads twice as much and was not
+       judged.
+     - breaks lf_rejection, step_mismatch
+     - All four steps are judged. The steps lie within a few percent of their mean at every corner,
+       and the formers close each lobe with a device of its own branch's type, so the net charge
+       tracks across corners.
+     - ``step_mismatch`` rows, ``lf_rejection`` at three corners, ``core_step_spread``.
+   * - 15
+     - At ss_1v70_m20c with code 7 the pulse is 63 mV against 60 mV, before extraction adds gate and
+       drain capacitance.
+     - risk to amplitude
+     - The formers and branches were resized (NOR series PMOS 24 um, PMOS fingers 3.5 um).
+     - ``amplitude`` at every corner on the extracted core (119 mV at ss_1v70_m20c).
+   * - 16
+     - The benches add the schematic's wire estimates to the extracted core, and the delay bench
+       holds code 3 and stops before ss taps cross.
+     - CI, wrong figures
+     - The core's estimates moved to ``spice/core_wire_loads.spice``, which only the
+       ``pulse_schematic`` bench includes. The delay bench takes the code as a parameter, measures after
+       the clock edge and stops 5.5 ns later. Taps and ``drain`` are labelled in the drawn core.
+     - The ``delay`` bench at three corners, every row on the extracted core.
+   * - 17
+     - A model that fires per clock edge cannot show a pulse fired by the enable gate, and a length
+       fault in the schematic alone is caught by LVS rather than by a model figure.
+     - CI, fault not caught by its row
+     - The model applies the enable gate and holds one step set per code and corner, and the length
+       fault changes schematic and layout alike.
+     - pending ``model`` and ``fault_model``.
+   * - 18
+     - With the NAND enable a reset is unknown at power-up or fires a pulse.
+     - extra pulse
+     - The enable is c1 = NOR(sq, fire_n) with fire_n active low, so a disable or a reset only makes
+       c1 fall, and a falling wave fires no former.
+     - ``xschem/delay_line.sch`` (enable stage), pending ``control_reset_sync`` and ``control_gating``.
+   * - 19
+     - The bias settles over several nanoseconds after a trim change, and firing may start on the next
+       edge.
+     - first pulses off frequency
+     - tx_control holds firing off for the settling time that the enable bench measures.
+     - pending ``control_gating``.
+
+Review of the second delay line
+-------------------------------
+
+The second delay line was read by one reviewer with the specification, the plan
+and a description of the change, who worked the cases by hand and with a
+reconstruction of the line. The figures in the cases are the reviewer's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - The two tap-buffer kinds line up with lobe polarity, so any delay difference between them widens
+       the positive windows and narrows the negative ones, with a sign that flips between ss and ff.
+     - risk to lf_rejection
+     - The buffers were skewed towards their firing edge and made faster, and the dummy loads of the
+       two-inverter taps were matched to the three-inverter ones on the extracted core.
+     - ``core_step_spread`` at three corners, ``net_charge_pct`` printed by the ``pulse`` bench.
+   * - 21
+     - Slow tap buffers with small first stages dominate the step mismatch (3.3 to 4.1% in a 40-seed
+       reconstruction).
+     - risk to step_mismatch
+     - Skewed 2/1 um first stages with sharp t edges at their inputs.
+     - ``step_mismatch`` rows (1.7 to 2.0% on the extracted core).
+   * - 22
+     - The step has a fixed part of 49 to 69 ps, mostly the restoring edge, so the trim interval at
+       ss reaches 29 ps.
+     - risk to psd_peak
+     - A 4 um restoring PMOS per half cell with a 0.5 um NMOS, which flips early and drives t sharply.
+       The residual at ss is still larger than the plan's 7.2%, see ``doc/design_notes.rst``.
+     - The ``trim`` bench (each code's mean step), ``psd_peak`` at three corners.
+   * - 23
+     - The bias reference draws about 0.3 mW, over the plan's line for the delay line.
+     - risk to power
+     - Not changed. The generator draws 0.71 mW at typical on the extracted core against 1.2 mW.
+     - ``power`` and ``power_schematic``.
+   * - 24
+     - In an ABCD DCBA row the nets of a split cell differ in length 7:5:3:1, and each fF on a
+       starved node moves a step by about 13 ps.
+     - risk to step spread
+     - Each cell is two half cells with local x and m nodes (1 fF each), joined only at t, and the five
+       t nets are drawn to one length.
+     - ``core_step_spread`` on the extracted core.
+   * - 25
+     - A reset that raises fire_n 30 to 70 ps after a firing edge leaves a runt on t0 and a pulse with
+       its first lobe cut short.
+     - note
+     - Reset raises fire_n only while clk_sq is high, the rule of any enable change.
+     - pending ``control_reset_sync``.
+   * - 26
+     - The static NOR dummy on sw1 swings its full Miller load, which the real former inputs on sw3 and
+       sw5 do not, so step 1 runs about 8% short.
+     - risk to step spread
+     - The end-tap dummies were resized (24/4 um on sw1, minimum on sw5), and the buffers' dummy loads
+       were then matched on the extracted core.
+     - ``core_step_spread``.
