@@ -28,18 +28,29 @@ set corner $env(SIGNOFF_CORNER)
 set vdd $env(SIGNOFF_VDD)
 set folder $env(SIGNOFF_DIR)
 
-# look up the trim code of this corner
+# take the trim code from --at code=N, or else from the table row of this corner
 set code ""
-foreach line [split [read_file [file join $root trim codes.csv]] \n] {
-    set fields [split $line ,]
-    if {[lindex $fields 0] eq $corner} { set code [lindex $fields 1] }
+if {[info exists env(SIGNOFF_CODE)] && $env(SIGNOFF_CODE) ne ""} {
+    set given $env(SIGNOFF_CODE)
+    if {![::pulse::is_number $given] || $given != round($given)} {
+        fail "SIGNOFF_CODE \"$given\" is not a whole number"
+    }
+    set code [expr {int(round($given))}]
+    set source "code=$given"
+} else {
+    foreach line [split [read_file [file join $root trim codes.csv]] \n] {
+        if {[string index $line 0] eq "#"} { continue }
+        set fields [split $line ,]
+        if {[lindex $fields 0] eq $corner} { set code [lindex $fields 1] }
+    }
+    set source "trim/codes.csv"
 }
 if {![string is integer -strict $code] || $code < 0 || $code > 7} {
-    fail "trim/codes.csv has no code for $corner"
+    fail "no trim code from 0 to 7 for $corner in $source"
 }
 set trim {}
 foreach bit {2 1 0} { lappend trim [expr {($code >> $bit) & 1 ? $vdd : 0}] }
-puts "corner $corner, trim code $code, core $core"
+puts "corner $corner, trim code $code from $source, core $core"
 
 # timing: eight periods, the sine starting at its crest where sq sits low
 set period 10e-9
