@@ -49,11 +49,11 @@ foreach line [split [read_file [file join $root trim codes.csv]] \n] {
 }
 
 # Set the timing
-# The sine starts at its crest, so rising clk_in edges fall at 7.5 ns plus
+# The sine starts at its crest, so rising clk_in edges come at 7.5 ns plus
 # whole periods. Taps and pulse are both taken at the third edge (27.5 ns),
-# where the delay bench takes its taps. The DC block (10 ns) still carries
-# about 14% of its steady baseline shift there, which bends the 10 ns
-# baseline but hardly moves a 4 GHz peak, so no longer settling is simulated.
+# where the delay bench takes its taps. The DC block (10 ns) has by then made
+# all but about 14% of its steady baseline shift, and that slow baseline
+# hardly moves a peak near 4 GHz, so a longer run would buy little.
 set period 10e-9
 set edge [expr {2.75 * $period}]
 set falling [expr {$edge + $period / 2}]
@@ -65,6 +65,9 @@ set half [expr {$vdd / 2.0}]
 # Write the deck
 set taps {sw1 rise sw2 fall sw3 rise sw4 fall sw5 rise}
 set nodes [lmap {tap direction} $taps {string cat "v(xtop.xcore.$tap)"}]
+
+# Echo prints six digits, so the crossings are printed in ps after the
+# start of the record, to keep them to 0.01 ps.
 set control ""
 foreach code $codes {
     set record [file join $folder record_$code.raw]
@@ -73,17 +76,16 @@ foreach code $codes {
 alterparam trim_code=$code
 reset
 tran 1p $stop $record_from
-let edge_time = 0
-meas tran edge_time when v(clk_in)=0 rise=1
 "
     set names {}
     foreach {tap direction} $taps {
         append control "let cross_$tap = 0\n"
         append control "meas tran cross_$tap when v(xtop.xcore.$tap)=$half $direction=1 from=$window_from\n"
-        lappend names "\$&cross_$tap"
+        append control "let offset_$tap = (cross_$tap - $record_from) * 1e12\n"
+        lappend names "\$&offset_$tap"
     }
     append control "write $record v(clk_in) v(out)
-echo trim result $code \$&edge_time [join $names { }]
+echo trim result $code [join $names { }]
 destroy all
 "
 }
@@ -113,7 +115,6 @@ cpad out 0 250f
 
 .control
 set num_threads=1
-set numdgt=10
 set filetype=ascii
 save v(clk_in) v(out) [join $nodes { }]
 $control
@@ -138,23 +139,24 @@ set results [dict create]
 foreach line [split $log \n] {
     if {![regexp {^trim result (\d) (.*)$} $line -> code values]} { continue }
     if {[dict exists $results $code]} { fail "code $code reported twice" }
-    if {[llength $values] != 6} { fail "code $code: unreadable result \"$line\"" }
+    if {[llength $values] != 5} { fail "code $code: unreadable result \"$line\"" }
     foreach value $values {
         if {![::pulse::is_number $value]} { fail "code $code: \"$value\" is not a number" }
     }
-    set crossings [lrange $values 1 end]
-    set before $window_from
+    set crossings $values
+    set before [expr {($window_from - $record_from) * 1e12}]
+    set limit [expr {($falling - $record_from) * 1e12}]
     foreach crossing $crossings {tap direction} $taps {
-        if {$crossing <= $before || $crossing >= $falling} {
+        if {$crossing <= $before || $crossing >= $limit} {
             fail "code $code: $tap has no $direction between the previous tap and the falling clock edge"
         }
         set before $crossing
     }
     set steps {}
     foreach earlier [lrange $crossings 0 end-1] later [lrange $crossings 1 end] {
-        lappend steps [expr {($later - $earlier) * 1e12}]
+        lappend steps [expr {$later - $earlier}]
     }
-    set mean [expr {([lindex $crossings end] - [lindex $crossings 0]) * 0.25e12}]
+    set mean [expr {([lindex $crossings end] - [lindex $crossings 0]) / 4.0}]
     dict set results $code [dict create steps $steps mean $mean]
 }
 foreach code $codes {
