@@ -10,7 +10,7 @@ CORE_PARTS := delay_line former_nand former_nor combiner
 
 XSCHEM_NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all tools netlists budget sim check test signoff clean former
+.PHONY: all tools netlists budget sim check test signoff clean former trim contributions
 
 all: netlists
 
@@ -74,3 +74,14 @@ clean:
 CORNER ?= tt_1v80_27c
 former: $(BUILD)/xschem/former_nand.spice $(BUILD)/xschem/former_nor.spice
 	tclsh scripts/run_deck.tcl benches/former.sp $(CORNER) $^
+
+# Cores for the runs below
+JOBS ?= 2
+
+# Search the trim code at the three corners and rewrite trim/codes.csv
+trim: netlists
+	tclsh scripts/trim_table.tcl $(JOBS)
+
+# Rank the delay-line devices by their share of the step mismatch
+contributions: netlists
+	tclsh scripts/contributions.tcl -jobs $(JOBS)
