@@ -10,7 +10,7 @@ CORE_PARTS := delay_line former_nand former_nor combiner
 
 XSCHEM_NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all tools netlists budget sim check test signoff clean former trim contributions
+.PHONY: all tools netlists budget sim check test signoff clean former trim crossings contributions
 
 all: netlists
 
@@ -81,6 +81,10 @@ JOBS ?= 2
 # Search the trim code at the three corners and rewrite trim/codes.csv
 trim: netlists
 	tclsh scripts/trim_table.tcl $(JOBS)
+
+# Run each block's shortest bench at the crossings and rewrite doc/crossings.rst
+crossings: netlists
+	tclsh scripts/crossings.tcl $(JOBS)
 
 # Rank the delay-line devices by their share of the step mismatch
 contributions: netlists
