@@ -31,8 +31,8 @@ First review
      - A trim with no interval above 10% reaches only 1.95x, and code 4 cannot bring the slow corner back.
      - breaks psd_peak at ss
      - Code 3 nominal and the reset value, I = I0 (1 + code/7), so 0.71 to 1.43 of the nominal step.
-     - ``make budget`` (trim table). The trim search and the ``delay`` bench at ss_1v70_m20c with
-       code 7 come with the corner work (``trim_corners`` in pending).
+     - ``make budget`` (trim table), and the ``trim`` bench, which tries every code at each corner
+       and holds ``trim/codes.csv`` to its choice (``trim_code`` row).
    * - 3
      - Equal gate area on every branch makes the PMOS lobes 0.4 to 0.5 of the NMOS ones. The net
        charge returns through the DC block as a baseline that stretches the width to several ns and
