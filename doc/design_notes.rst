@@ -132,3 +132,8 @@ One ``pulse`` run at typical (eight periods, the last three measured) took
 2 s the measurement. The full ``signoff run`` with its 12-sample mismatch
 runs at three corners and the planted fault took about 5 minutes on eight
 cores.
+
+One ``trim`` run (every code at one corner, each to one period past the third
+rising edge) takes 220 to 240 s of CPU, nearly all of it in the transients,
+and adds about 12 minutes of CPU to the sign-off over the three corners.
+``make crossings`` took 58 minutes of CPU, or 30 minutes on two cores.
