@@ -1,6 +1,6 @@
 Core alone
 
-* code 5, the typical code, set per run with --at code=N
+* trim code, replaced by benches/core.tcl with the code of the corner
 .param code=5
 
 * supply, firing on, trim code

@@ -5,6 +5,7 @@
 
 set root [file normalize [file join [file dirname [info script]] ..]]
 source [file join $root measure pulse.tcl]
+source [file join $root benches trim_code.tcl]
 
 proc fail {message} {
     puts stderr "pulse: $message"
@@ -29,25 +30,8 @@ set vdd $env(SIGNOFF_VDD)
 set folder $env(SIGNOFF_DIR)
 
 # take the trim code from --at code=N, or else from the table row of this corner
-set code ""
-if {[info exists env(SIGNOFF_CODE)] && $env(SIGNOFF_CODE) ne ""} {
-    set given $env(SIGNOFF_CODE)
-    if {![::pulse::is_number $given] || $given != round($given)} {
-        fail "SIGNOFF_CODE \"$given\" is not a whole number"
-    }
-    set code [expr {int(round($given))}]
-    set source "code=$given"
-} else {
-    foreach line [split [read_file [file join $root trim codes.csv]] \n] {
-        if {[string index $line 0] eq "#"} { continue }
-        set fields [split $line ,]
-        if {[lindex $fields 0] eq $corner} { set code [lindex $fields 1] }
-    }
-    set source "trim/codes.csv"
-}
-if {![string is integer -strict $code] || $code < 0 || $code > 7} {
-    fail "no trim code from 0 to 7 for $corner in $source"
-}
+if {[catch {trim_code $root $corner} found]} { fail $found }
+lassign $found code source
 set trim {}
 foreach bit {2 1 0} { lappend trim [expr {($code >> $bit) & 1 ? $vdd : 0}] }
 puts "corner $corner, trim code $code from $source, core $core"
