@@ -10,7 +10,7 @@ CORE_PARTS := delay_line former_nand former_nor combiner
 
 XSCHEM_NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all tools netlists layout budget sim check test signoff clean former trim crossings contributions
+.PHONY: all tools netlists layout budget sim check test signoff clean former trim crossings contributions layout_png
 
 all: netlists layout
 
@@ -47,6 +47,12 @@ $(BUILD)/layout/pulse_core.gds: layout/pulse_core.tcl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pulse_core.tcl $(BUILD)/layout < /dev/null > $(BUILD)/layout/magic.log 2>&1 \
 	  || { tail -20 $(BUILD)/layout/magic.log; exit 1; }
 	@test -s $@ || { echo "magic wrote no $@ (see $(BUILD)/layout/magic.log)"; exit 1; }
+
+# Picture the drawn core for the README
+layout_png: tools layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) scripts/plot_layout.tcl $(BUILD)/layout/pulse_core.mag doc/pulse_core_layout.png < /dev/null > $(BUILD)/layout/plot.log 2>&1 \
+	  || { tail -5 $(BUILD)/layout/plot.log; exit 1; }
+	@test -s doc/pulse_core_layout.png || { echo "no doc/pulse_core_layout.png (see $(BUILD)/layout/plot.log)"; exit 1; }
 
 # Install the plotting and Tcl packages that a fresh machine lacks.
 tools:

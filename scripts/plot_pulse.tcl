@@ -51,7 +51,7 @@ if {[catch {exec ngspice -b $control 2>@1} log] && ![file exists [file join $wor
 # draw both panels
 set script [file join $work plot.gp]
 set handle [open $script w]
-puts $handle "set terminal pngcairo size 900,360 font ',10'
+puts $handle "set terminal pngcairo noenhanced size 900,360 font ',10'
 set output '[file normalize $png]'
 set multiplot layout 1,2 title '$title'
 set xlabel 'time after the rising clock edge (ns)'
