@@ -61,6 +61,24 @@ Charge balance across corners
    PMOS and NMOS move apart across corners. The balance target is 8% at every
    corner, so this also stays open with the corners.
 
+Negative lobes lost at the slow corner
+   With the second delay line the NOR former's 5 um series pull-up brought its
+   output only to 1.35 V at ss_1v70_m20c, so the negative lobes collapsed
+   there, and at typical the NMOS lobes carried about 25% more charge than the
+   PMOS ones (net charge -15%, width 2.2 ns through the DC block's tail). The
+   NOR pull-up is now 24 um, each lobe is closed by a device of its own
+   branch's type (the NAND's M4 and the NOR's M2 are widened) so that its tail
+   follows that branch across corners, and the PMOS finger width centres the
+   typical corner. The NMOS finger became 1.3/0.28 um (9 mV threshold sigma)
+   for a branch charge sigma under 2%.
+
+Balance on the drawn core
+   The drawn NOR gate wires n2 and n4 carry about 3.5 fF more than p1 and p3,
+   which moved the net charge at typical from -0.7% on the schematic to -5.3%
+   on the extracted core. The PMOS finger grew from 3.3 to 3.5 um, which
+   gives -2.8% at tt_1v80_27c, -6.1% at ss_1v70_m20c and +3.6% at
+   ff_1v90_85c (``pulse`` bench on the extracted core).
+
 Delay line, first design
 ------------------------
 

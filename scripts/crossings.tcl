@@ -462,8 +462,9 @@ Crossings
 The sign-off corners pair the slow process with the low supply and cold, and
 the fast process with the high supply and heat. This page holds the crossings
 that they leave out, where each block's shortest bench is run on the
-schematic netlists: ``loop`` and ``startup`` for the squarer, ``delay`` for
-the delay line and ``pulse`` for the formers and the combiner. You can
+squarer's schematic and the extracted core: ``loop`` and ``startup`` for the
+squarer, ``delay`` for the delay line and ``pulse`` for the formers and the
+combiner. You can
 regenerate it with ``make crossings``, which is not part of ``make check``.
 
 [list_table Crossings {Crossing Process {Supply (V)} {Temperature (C)} {Resistors and capacitors} {Table code} {Code taken from}} $corner_body]
