@@ -125,6 +125,7 @@ set deck_path [file join $folder trim.sp]
 write_file $deck_path $deck
 
 # Simulate every code in one run, which keeps one mismatch draw
+foreach code $codes { file delete [file join $folder record_$code.raw] }
 puts "corner $corner, codes [join $codes {, }], one ngspice run"
 set started [clock milliseconds]
 set status [catch {exec ngspice -b $deck_path 2>@1} log]
