@@ -214,6 +214,53 @@ Trim law
    that is 14% high at ss and 15% low at ff). With a linear law the interval
    between codes is therefore two to three times larger at ss than at ff.
 
+Steps of the trim law
+   The plan gives each code a half-interval of 7.2% of the step. The
+   ``trim`` bench on the extracted core gives mean steps of 158, 151, 136,
+   127, 110, 99, 75 and 63 ps for codes 0 to 7 at tt_1v80_27c, so the
+   interval from code 5 to code 6 is 24 ps, a half-interval of 12%, and at
+   ss_1v70_m20c the interval below the chosen code is 42 ps (143 to
+   101 ps), a half-interval of 21%. The bit 1 leg of
+   the bias diode (15 um) is too strong beside the bit 0 leg (5 um), and the
+   step is not inverse-linear in the diode width, because the diode's gate
+   voltage and the switch resistance add a fixed part. The search still lands
+   within 2.5% of 100 ps at the three corners (99.5, 101.2 and 102.4 ps) and
+   within 7% at every crossing, with at least one code to spare at each end,
+   but a corner that fell between two wide intervals would not. Leg widths
+   in a binary ratio measured on the drawn core, and the bit 0 leg trimmed
+   for the fixed part, close it; until then the case is listed in
+   ``signoff/pending`` as ``trim_residual``.
+
+Crossings
+---------
+
+``make crossings`` on the extracted core (``doc/crossings.rst``) misses four
+of its 58 checks, each listed in ``signoff/pending``:
+
+* At ss_1v70_85c the positive lobes lose more current than the negative
+  ones when hot, so the net charge is -22%, the 99.9% width 1.66 ns through
+  the DC block's tail and the 1 GHz rejection 10.4 dB. The branch balance is
+  set at typical; a balance that tracks temperature is needed there.
+* A part trimmed at ff_1v90_85c (code 1) peaks at 3.44 GHz at ff_1v90_m20c
+  and 3.42 GHz at ff_1v70_85c, because the step grows by about 18% when cold
+  or at 1.7 V. The search's own code there (3) meets every row, so a
+  retrim, or a bias whose reference current tracks the supply less, closes
+  it.
+* At ss_1v70_m20c with resistors and capacitors low, code 6 peaks at up to
+  4.80 GHz, on the limit, because the low reference resistor shortens the
+  step.
+
+Benches
+-------
+
+Start-up bench with its enable unconnected
+   The ``startup`` bench drove the generator's enable pin from a net of
+   its own that no source drove, so the NOR gate's input floated. The
+   squarer's start-up, which the bench measures, did not depend on it, but
+   the core could fire or draw current in a way no part would. The pin is
+   now on ``fire_n``, tied to the supply, so the core is held off as a part
+   is at power-up.
+
 Against the budget
 ------------------
 

@@ -86,6 +86,12 @@ the second half period. With ``fire_en`` falling at 59 ns, while ``sq`` was
 low, no pulse followed. That run is not kept as a bench, because the gating
 row comes with the control logic.
 
+Cases 8 and 9 were found with the NAND enable and the active-high
+``fire_en``. Finding 18 replaced them with c1 = NOR(``sq``, ``fire_n``), under
+which a disable or a reset can only make c1 fall; the rules for ``fire_n``
+are in ``doc/tx_control.rst``, and the hand runs above were not repeated with
+the NOR enable.
+
 .. list-table::
    :header-rows: 1
    :widths: 4 30 12 30 24
