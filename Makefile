@@ -67,7 +67,7 @@ SIM_RECORD := $(BUILD)/signoff/betuwa.sim.pulse/spec/pulse/tt_1v80_27c/record.ra
 sim: tools netlists
 	signoff sim signoff/betuwa.toml pulse --corner tt_1v80_27c --samples 0
 	tclsh scripts/plot_pulse.tcl $(SIM_RECORD) doc/pulse_typical.png \
-	  "Pulse at tt_1v80_27c from the schematic, written by make sim (signoff sim pulse, scripts/plot_pulse.tcl)"
+	  "Pulse at tt_1v80_27c, squarer schematic and extracted pulse_core, written by make sim (signoff sim pulse, scripts/plot_pulse.tcl)"
 
 test:
 	tclsh tests/run.tcl

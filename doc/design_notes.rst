@@ -272,16 +272,39 @@ opening ones (17 ps). The amplitude is 13% low because the lobes are
 1.2 mA rather than 1.3 mA and overlap less than the budget's smoothed
 windows.
 
+That paragraph is of the first design. The second design on the extracted
+core (``signoff run signoff/betuwa.toml``, 2026-12-24) gives 4.18 to
+4.20 GHz, 31.4 dB, 0.446 ns and 177 mV at tt_1v80_27c with code 5. The
+amplitude is 69% above the budget's because the formers and branches were
+grown for the slow corner (120 mV at ss_1v70_m20c), and the power, 0.712 mW
+without the control logic, stays under the budget's 0.95 mW for the same
+parts. The budget's trim table (I0 (1 + code/7), code 3 nominal) is not
+the drawn law: the code removes fingers of the bias diode, code 5 is the
+typical choice and the intervals are wider than the budget's (Steps of the
+trim law, above). The step sigma is 1.5 to 2.1% against the budget's 4%,
+and the lowest 1 GHz rejection over 36 mismatch samples is 15.7 dB at
+ss_1v70_m20c.
+
 Run time
 --------
 
-One ``pulse`` run at typical (eight periods, the last three measured) took
-49 s of CPU on this machine, of which 48 s is the ngspice transient and about
-2 s the measurement. The full ``signoff run`` with its 12-sample mismatch
-runs at three corners and the planted fault took about 5 minutes on eight
-cores.
+One ``pulse`` run at typical on the extracted core (``signoff sim
+signoff/betuwa.toml pulse --corner tt_1v80_27c --samples 0 -j 1``, eight
+periods with the last three measured) took 91 s of CPU on an idle machine,
+against 49 s on the schematic before the core was drawn; the extracted
+capacitors and the larger second delay line account for the difference. In
+the full sign-off, with eight ngspice runs sharing the cores, the 39 ``pulse``
+runs took 154 s of wall time each on average.
 
 One ``trim`` run (every code at one corner, each to one period past the third
-rising edge) takes 220 to 240 s of CPU, nearly all of it in the transients,
-and adds about 12 minutes of CPU to the sign-off over the three corners.
-``make crossings`` took 58 minutes of CPU, or 30 minutes on two cores.
+rising edge) took 513 to 548 s of wall time on the extracted core in the same
+run.
+
+The full ``signoff run signoff/betuwa.toml -j 5`` (12 mismatch samples at
+three corners, 30 delay samples, the trim search at three corners and the
+planted fault) took 41 minutes of wall time and 174 minutes of CPU, with a
+three-job ``make contributions`` sharing the machine.
+``signoff run signoff/pulse_core.toml -j 3`` (extraction, DRC, LVS, the
+``core`` bench at three corners and the planted layout fault) took 69 s.
+``make crossings`` on the extracted core took 115 minutes of CPU, or
+21 minutes on six cores.
