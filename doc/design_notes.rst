@@ -214,6 +214,46 @@ Trim law
    that is 14% high at ss and 15% low at ff). With a linear law the interval
    between codes is therefore two to three times larger at ss than at ff.
 
+Step mismatch, third attempt
+   The two resizings of the first line above (attempts one and two) left the
+   steps at 6.5 to 23%. The third attempt changed the architecture to this
+   second line, after one reviewer's reading (findings 20 to 26 in
+   ``doc/design_review.rst``): each slow ramp of x is sensed once, by the
+   restoring inverter's PMOS (4/0.15 um per half cell, 7.6 mV sigma), whose
+   output t rises sharply, so the tap buffers, first stage 2/0.15 um NMOS
+   and 1/0.15 um PMOS, see only fast edges. The starving devices are
+   10/0.5 um per half cell (1.7 mV), the cell switches 1.5/0.15 um (14.1 mV).
+   The 30-sample ``delay`` run on the extracted core
+   (``signoff run signoff/betuwa.toml``, 2026-12-24) gives 2.06, 1.45, 1.83
+   and 2.10% for steps 1 to 4 against the 4% limit, and the 12-sample
+   ``pulse`` runs give at least 23.4, 15.7 and 18.5 dB of 1 GHz rejection at
+   tt_1v80_27c, ss_1v70_m20c and ff_1v90_85c against 12 dB.
+
+   ``make contributions`` on the second line's schematic (tt_1v80_27c,
+   code 5, without the core's wire estimates, so the steps are 74.3, 76.0,
+   70.5 and 76.1 ps) gives the table below (ps of step sigma, the largest
+   groups). No group dominates: the tap buffers' first-stage NMOS lead with
+   about 0.9 ps, and the sum, 1.35, 1.30, 1.31 and 1.32 ps, is 1.7 to 1.9%
+   of the step, close to the 30-sample run on the extracted core.
+
+   ========  ===========  ========  ======  ======  ======  ======
+   Group     W/L (um)     Vt sigma  Step 1  Step 2  Step 3  Step 4
+   ========  ===========  ========  ======  ======  ======  ======
+   MBAN      2/0.15       11.2 mV     0.96    0.86    0.90    0.90
+   MW        1.5/0.15     14.1 mV     0.40    0.45    0.40    0.45
+   MRP       4/0.15        7.6 mV     0.43    0.34    0.32    0.32
+   MBBN      2.4/0.15      9.8 mV     0.32    0.24    0.41    0.40
+   MS        10/0.5        1.7 mV     0.38    0.38    0.36    0.38
+   MBCP      2.9/0.15      8.9 mV     0.36    0.36    0.36    0.36
+   MDL       5/0.5         2.5 mV     0.27    0.28    0.27    0.30
+   MBBP      10.5/0.15     4.7 mV     0.23    0.19    0.21    0.21
+   ========  ===========  ========  ======  ======  ======  ======
+
+   MBAN, MBBN and MBCP are the first, second and third tap-buffer stages,
+   MW the cell switches, MRP the restoring PMOS, MS the starving devices and
+   MDL the bias diode's three trim legs (the size and sigma given are the
+   smallest leg's).
+
 Steps of the trim law
    The plan gives each code a half-interval of 7.2% of the step. The
    ``trim`` bench on the extracted core gives mean steps of 158, 151, 136,
