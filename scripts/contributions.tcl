@@ -23,6 +23,7 @@ set vdd 1.8
 set shift 0.01
 set folder [file join $root build runs contributions]
 file mkdir $folder
+foreach old [glob -nocomplain -directory $folder part*] { file delete $old }
 
 proc fail {message} {
     puts stderr "contributions: $message"
@@ -115,15 +116,20 @@ for {set job 0} {$job < $jobs} {incr job} {
     set channel [open $path w]
     puts -nonewline $channel $deck
     close $channel
-    lappend pipes [open "|ngspice -b $path 2>@1" r]
+    # Each job writes its own log, so that no job waits on a full pipe while
+    # an earlier one is read.
+    set logfile [file join $folder part$job.log]
+    lappend pipes [list [open "|ngspice -b $path >& $logfile" r] $logfile]
 }
 puts "running [llength $devices] devices in [llength $pipes] ngspice jobs at tt_1v80_27c in $folder"
 
 # collect the crossing times
 set results [dict create]
-foreach pipe $pipes {
-    set log [read $pipe]
+foreach job $pipes {
+    lassign $job pipe logfile
+    read $pipe
     catch {close $pipe}
+    set log [read_text $logfile]
     foreach line [split $log \n] {
         if {[regexp {^result (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)$} $line -> name c1 c2 c3 c4 c5]} {
             foreach value [list $c1 $c2 $c3 $c4 $c5] {
