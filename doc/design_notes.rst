@@ -232,9 +232,10 @@ Step mismatch, third attempt
    ``make contributions`` on the second line's schematic (tt_1v80_27c,
    code 5, without the core's wire estimates, so the steps are 74.3, 76.0,
    70.5 and 76.1 ps) gives the table below (ps of step sigma, the largest
-   groups). No group dominates: the tap buffers' first-stage NMOS lead with
-   about 0.9 ps, and the sum, 1.35, 1.30, 1.31 and 1.32 ps, is 1.7 to 1.9%
-   of the step, close to the 30-sample run on the extracted core.
+   groups). No group dominates: the largest, the tap buffers' first-stage
+   NMOS, gives about 0.9 ps, and the sum, 1.35, 1.30, 1.31 and 1.32 ps, is
+   1.7 to 1.9% of the step, close to the 30-sample run on the extracted
+   core.
 
    ========  ===========  ========  ======  ======  ======  ======
    Group     W/L (um)     Vt sigma  Step 1  Step 2  Step 3  Step 4
