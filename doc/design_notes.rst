@@ -349,3 +349,5 @@ three-job ``make contributions`` sharing the machine.
 ``core`` bench at three corners and the planted layout fault) took 69 s.
 ``make crossings`` on the extracted core took 115 minutes of CPU, or
 21 minutes on six cores.
+``make contributions JOBS=3`` (114 devices on the schematic) took
+62 minutes of CPU, or 27 minutes of wall time.

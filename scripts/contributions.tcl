@@ -116,10 +116,11 @@ for {set job 0} {$job < $jobs} {incr job} {
     set channel [open $path w]
     puts -nonewline $channel $deck
     close $channel
-    # Each job writes its own log, so that no job waits on a full pipe while
-    # an earlier one is read.
     set logfile [file join $folder part$job.log]
-    lappend pipes [list [open "|ngspice -b $path >& $logfile" r] $logfile]
+    # Each job writes its own log, so that no job waits on a full pipe while
+    # an earlier one is read; the pipe only signals the end of the job.
+    set command [format {exec ngspice -b '%s' > '%s' 2>&1} $path $logfile]
+    lappend pipes [list [open [list | sh -c $command] r] $logfile]
 }
 puts "running [llength $devices] devices in [llength $pipes] ngspice jobs at tt_1v80_27c in $folder"
 
