@@ -10,9 +10,9 @@ CORE_PARTS := delay_line former_nand former_nor combiner
 
 XSCHEM_NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all tools netlists layout budget sim check test signoff clean former trim crossings contributions layout_png
+.PHONY: all tools netlists layout budget sim check test signoff clean former trim crossings contributions layout_png control
 
-all: netlists layout
+all: netlists layout control
 
 netlists: $(BUILD)/spice/squarer.spice $(BUILD)/spice/pulse_core.spice $(BUILD)/spice/pulse_core_schematic.spice
 
@@ -38,6 +38,12 @@ $(BUILD)/spice/pulse_core.spice: spice/pulse_core.spice $(CORE_PARTS:%=$(BUILD)/
 $(BUILD)/spice/pulse_core_schematic.spice: spice/pulse_core.spice $(CORE_PARTS:%=$(BUILD)/xschem/%.spice)
 	@mkdir -p $(BUILD)/spice
 	tclsh scripts/cell_netlist.tcl $@ pulse_core pulse_core_schematic $(CORE_PARTS:%=$(BUILD)/xschem/%.spice) spice/pulse_core.spice
+
+# Place and route tx_control and write its routed netlist
+CONTROL_SOURCES := rtl/tx_control.sv $(wildcard flow/tx_control/*) scripts/control_flow.tcl
+control: $(BUILD)/spice/tx_control.spice
+$(BUILD)/spice/tx_control.spice: $(CONTROL_SOURCES)
+	tclsh scripts/control_flow.tcl build
 
 # Draw the core in Magic
 MAGICRC := $(PDK_ROOT)/$(PDK)/libs.tech/magic/$(PDK).magicrc
