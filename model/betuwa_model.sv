@@ -17,8 +17,9 @@ module betuwa_model #(
 
     localparam int SLOTS = 4;
     localparam int POWERS = 24;
-    localparam int IDLE_MAX_PS = 50;
-    localparam real SPAN = 8.0;
+    localparam int WAVE_PS = 4096;
+    localparam int QUIET_DEFAULT_PS = 50;
+    localparam real SPAN = 6.0;
 
     // Corner parameters
     string corner;
@@ -41,13 +42,23 @@ module betuwa_model #(
     real last_fire_ps = -1.0;
     bit  unknown = 1'b0;
 
+    // Drain current of one pulse per code, from 1 ps steps after wave_start_ps
+    real wave [0:8*WAVE_PS-1];
+    real wave_start_ps [0:7];
+    int  wave_length [0:7];
+    real lobe_centre_ps [0:7][1:4];
+
     // Pulses in flight
-    real tap [0:SLOTS-1][1:5];
     real fired_at [0:SLOTS-1];
-    real flight_begin [0:SLOTS-1];
-    real flight_end [0:SLOTS-1];
+    real slot_start [0:SLOTS-1];
+    real slot_end [0:SLOTS-1];
+    int  slot_base [0:SLOTS-1];
+    int  slot_length [0:SLOTS-1];
+    real slot_check [0:SLOTS-1][1:4];
     bit  busy [0:SLOTS-1];
-    bit  [1:4] checked [0:SLOTS-1];
+    int  flying = 0;
+    int  lone = 0;
+    real next_check = 1.0e30;
 
     // Output network
     real a11, a12, a21, a22, b1, b2;
@@ -55,8 +66,9 @@ module betuwa_model #(
     real p12 [0:POWERS-1];
     real p21 [0:POWERS-1];
     real p22 [0:POWERS-1];
+    real q11, q12, q21, q22;
     real settle_ps;
-    int  idle_ps;
+    int  quiet_ps;
     bit  ready = 1'b0;
 
     logic sq;
@@ -95,6 +107,10 @@ module betuwa_model #(
     endfunction
 
     // Parameter file
+    // One key and its values per line, with # starting a comment. Times are in ps and lobe
+    // currents in mA into drain. Every key appears exactly once, for every code and lobe:
+    //   corner NAME, squarer_ps V, lead_ps CODE V, step_ps CODE K V, edge_ps V,
+    //   lobe_ma K V, mid_ohm V, drain_ff V, block_ff V
     function automatic bit is_number(input string text);
         int i, digits;
         bit point, exponent;
@@ -130,7 +146,7 @@ module betuwa_model #(
     endfunction
 
     task automatic read_params(input string path);
-        int handle, count, line_number, code, lobe, words, wanted, hash;
+        int handle, line_number, code, lobe, words, wanted, hash;
         string line, key, word1, word2, word3, word4, value;
         bit seen_corner, seen_squarer, seen_edge, seen_mid, seen_drain, seen_block;
         bit seen_lead [0:7];
@@ -268,12 +284,12 @@ module betuwa_model #(
         if (PAD_FF < 0.0 || LOAD_OHM <= 0.0) $fatal(1, "betuwa_model: PAD_FF must not be negative, LOAD_OHM must be positive");
     endtask
 
+
     // Output network as a trapezoidal filter
     // The states are the drain voltage about mid-rail and the pad voltage, one step is 1 ps.
     task automatic build_filter();
         real h, c_drain, c_block, c_pad, g_mid, g_load;
         real l11, l12, l21, l22, r11, r12, r21, r22, det, i11, i12, i21, i22;
-        real lead_min;
 
         h = 1.0e-12;
         c_drain = drain_ff * 1.0e-15;
@@ -315,17 +331,70 @@ module betuwa_model #(
             p22[j] = p21[j-1] * p12[j-1] + p22[j-1] * p22[j-1];
         end
 
-        // Keep the quiet step shorter than the shortest lead, so that a firing during a
-        // quiet step cannot draw current before the filter looks again.
-        lead_min = lead_ps[0];
-        for (int c = 1; c < 8; c++) if (lead_ps[c] < lead_min) lead_min = lead_ps[c];
-        idle_ps = $rtoi(lead_min - SPAN * edge_ps) - 2;
-        if (idle_ps > IDLE_MAX_PS) idle_ps = IDLE_MAX_PS;
-        if (idle_ps < 1) idle_ps = 1;
+        // draw the pad pole at 1 ps for five time constants after the current ends
+        settle_ps = 5.0e12 * LOAD_OHM * (c_pad + c_drain * c_block / (c_drain + c_block));
+        if (settle_ps < 10.0) settle_ps = 10.0;
+    endtask
 
-        // settle the pad pole before going quiet
-        settle_ps = 10.0e12 * LOAD_OHM * (c_pad + c_drain * c_block / (c_drain + c_block));
-        if (settle_ps < 20.0) settle_ps = 20.0;
+    // Lobe current of each code
+    // Icarus spends about a microsecond on each statement, so the sum of the four smoothed
+    // windows is tabulated at 1 ps when the file is read. A firing between two picoseconds
+    // takes its current by linear interpolation, within 1e-4 of the lobe amplitude.
+    task automatic build_waves();
+        real taps [1:5];
+        real time_ps, current, earliest;
+        int quiet_limit, requested;
+
+        earliest = 1.0e30;
+        for (int c = 0; c < 8; c++) begin
+            taps[1] = lead_ps[c];
+            for (int k = 1; k <= 4; k++) begin
+                taps[k+1] = taps[k] + step_ps[c][k];
+                lobe_centre_ps[c][k] = taps[k] + 0.5 * step_ps[c][k];
+            end
+            wave_start_ps[c] = taps[1] - SPAN * edge_ps;
+            wave_length[c] = $rtoi(taps[5] + SPAN * edge_ps - wave_start_ps[c]) + 2;
+            if (wave_length[c] > WAVE_PS)
+                $fatal(1, "betuwa_model: the pulse of code %0d lasts over %0d ps", c, WAVE_PS);
+            if (wave_start_ps[c] < earliest) earliest = wave_start_ps[c];
+            for (int n = 0; n < wave_length[c]; n++) begin
+                time_ps = wave_start_ps[c] + n;
+                current = 0.0;
+                for (int k = 1; k <= 4; k++)
+                    current += lobe_ma[k] * 1.0e-3
+                               * (phi((time_ps - taps[k]) / edge_ps) - phi((time_ps - taps[k+1]) / edge_ps));
+                wave[c * WAVE_PS + n] = current;
+            end
+        end
+
+        // Keep the quiet step shorter than the earliest lobe current after c1 rises, so that
+        // a firing during a quiet step draws no current before the filter looks again.
+        quiet_limit = $rtoi(earliest) - 2;
+        if (quiet_limit < 1) quiet_limit = 1;
+        quiet_ps = QUIET_DEFAULT_PS;
+        if ($value$plusargs("betuwa_quiet_ps=%d", requested)) quiet_ps = requested;
+        if (quiet_ps > quiet_limit) quiet_ps = quiet_limit;
+        if (quiet_ps < 1) quiet_ps = 1;
+        power_of(quiet_ps, q11, q12, q21, q22);
+    endtask
+
+    task automatic power_of(input int steps, output real m11, output real m12, output real m21, output real m22);
+        real n11, n12, n21, n22;
+        m11 = 1.0;
+        m12 = 0.0;
+        m21 = 0.0;
+        m22 = 1.0;
+        for (int j = 0; j < POWERS; j++) begin
+            if (!steps[j]) continue;
+            n11 = p11[j] * m11 + p12[j] * m21;
+            n12 = p11[j] * m12 + p12[j] * m22;
+            n21 = p21[j] * m11 + p22[j] * m21;
+            n22 = p21[j] * m12 + p22[j] * m22;
+            m11 = n11;
+            m12 = n12;
+            m21 = n21;
+            m22 = n22;
+        end
     endtask
 
     // Enable gate
@@ -334,10 +403,11 @@ module betuwa_model #(
     logic c1_seen = 1'bx;
     real c1_rise_ps = 0.0;
     real cut_limit_ps = 0.0;
+    real earliest_start = 1.0e30;
+    real earliest_end = 1.0e30;
 
     task automatic fire(input bit by_clock, input bit from_unknown);
         int code, slot;
-        real longest;
 
         pulses++;
         last_fire_ps = $realtime;
@@ -365,22 +435,30 @@ module betuwa_model #(
             if (!busy[s]) slot = s;
         if (busy[slot]) begin
             for (int s = 1; s < SLOTS; s++)
-                if (tap[s][1] < tap[slot][1]) slot = s;
+                if (fired_at[s] < fired_at[slot]) slot = s;
+            busy[slot] = 1'b0;
+            flying--;
             $warning("betuwa_model: more than %0d pulses in flight at %0.3f ns", SLOTS, $realtime / 1000.0);
         end
 
         fired_at[slot] = $realtime;
-        tap[slot][1] = $realtime + lead_ps[code];
-        longest = 0.0;
+        slot_start[slot] = $realtime + wave_start_ps[code];
+        slot_base[slot] = code * WAVE_PS;
+        slot_length[slot] = wave_length[code];
+        slot_end[slot] = slot_start[slot] + wave_length[code] + settle_ps;
         for (int k = 1; k <= 4; k++) begin
-            tap[slot][k+1] = tap[slot][k] + step_ps[code][k];
-            if (step_ps[code][k] > longest) longest = step_ps[code][k];
+            slot_check[slot][k] = $realtime + lobe_centre_ps[code][k];
+            if (slot_check[slot][k] < next_check) next_check = slot_check[slot][k];
         end
-        flight_begin[slot] = tap[slot][1] - SPAN * edge_ps;
-        flight_end[slot] = tap[slot][5] + SPAN * edge_ps + settle_ps;
-        checked[slot] = 4'b0000;
         busy[slot] = 1'b1;
-        cut_limit_ps = longest;
+        flying++;
+        lone = slot;
+        if (slot_start[slot] < earliest_start) earliest_start = slot_start[slot];
+        if (slot_end[slot] < earliest_end) earliest_end = slot_end[slot];
+
+        cut_limit_ps = 0.0;
+        for (int k = 1; k <= 4; k++)
+            if (step_ps[code][k] > cut_limit_ps) cut_limit_ps = step_ps[code][k];
     endtask
 
     always @(sq or fire_n) begin : enable_gate
@@ -394,99 +472,122 @@ module betuwa_model #(
             $warning("betuwa_model: c1 unknown at %0.3f ns (sq %b, fire_n %b), a pulse may fire",
                      $realtime / 1000.0, sq, fire_n);
         end else if (c1_now === 1'b0 && c1_seen === 1'b1 && $realtime - c1_rise_ps < cut_limit_ps) begin
-            // The real delay line draws a runt here. The model still draws whole lobes.
+            // The delay line draws a runt here. The model still draws whole lobes.
             cut_firings++;
-            $warning("betuwa_model: c1 fell %0.1f ps after the firing at %0.3f ns, so the first lobe is cut",
+            $warning("betuwa_model: c1 fell %0.1f ps after the firing at %0.3f ns, within one step, so the pulse is cut short",
                      $realtime - c1_rise_ps, c1_rise_ps / 1000.0);
         end
         sq_seen = sq;
         c1_seen = c1_now;
     end
 
-    // Drain current of every pulse in flight, in amperes
-    function automatic real drain_current(input real time_ps);
-        real total, edge_now, edge_next;
-        total = 0.0;
+    // Flag lobes in the second half period
+    task automatic check_lobes(input real now);
+        next_check = 1.0e30;
         for (int s = 0; s < SLOTS; s++) begin
-            if (!busy[s] || time_ps < flight_begin[s]) continue;
-            edge_now = phi((time_ps - tap[s][1]) / edge_ps);
+            if (!busy[s]) continue;
             for (int k = 1; k <= 4; k++) begin
-                edge_next = phi((time_ps - tap[s][k+1]) / edge_ps);
-                total += lobe_ma[k] * 1.0e-3 * (edge_now - edge_next);
-                edge_now = edge_next;
+                if (slot_check[s][k] > now) begin
+                    if (slot_check[s][k] < next_check) next_check = slot_check[s][k];
+                    continue;
+                end
+                slot_check[s][k] = 1.0e30;
+                if (clk_in === 1'b0) begin
+                    late_lobes++;
+                    $warning("betuwa_model: lobe %0d of the pulse fired at %0.3f ns lies in the second half period",
+                             k, fired_at[s] / 1000.0);
+                end
             end
         end
-        return total;
-    endfunction
+    endtask
+
+    // Retire pulses whose current and pad pole have died out
+    task automatic retire(input real now);
+        earliest_start = 1.0e30;
+        earliest_end = 1.0e30;
+        for (int s = 0; s < SLOTS; s++) begin
+            if (!busy[s]) continue;
+            if (slot_end[s] <= now) begin
+                busy[s] = 1'b0;
+                flying--;
+                continue;
+            end
+            lone = s;
+            if (slot_start[s] < earliest_start) earliest_start = slot_start[s];
+            if (slot_end[s] < earliest_end) earliest_end = slot_end[s];
+        end
+    endtask
 
     // Filter loop
     initial begin : filter
         string path;
-        longint now_ps;
-        real drain_v, pad_v, current_now, current_next, next_v, soonest;
-        int gap;
-        bit flying;
+        real now, drain_v, pad_v, current_now, current_next, next_v, position, fraction;
+        real m11, m12, m21, m22;
+        int gap, index;
 
         path = PARAMS;
         if ($value$plusargs("betuwa_params=%s", path)) ;
         read_params(path);
         build_filter();
+        build_waves();
         for (int s = 0; s < SLOTS; s++) busy[s] = 1'b0;
         ready = 1'b1;
-        $display("betuwa_model: corner %s from %s, quiet step %0d ps", corner, path, idle_ps);
+        $display("betuwa_model: corner %s from %s, quiet step %0d ps", corner, path, quiet_ps);
 
-        now_ps = 0;
+        now = 0.0;
         drain_v = 0.0;
         pad_v = 0.0;
         current_now = 0.0;
         out = 0.0;
         forever begin
-            // find the next pulse in flight
-            flying = 1'b0;
-            soonest = 1.0e30;
-            for (int s = 0; s < SLOTS; s++) begin
-                if (!busy[s]) continue;
-                if (flight_begin[s] <= now_ps + 1) flying = 1'b1;
-                if (flight_begin[s] < soonest) soonest = flight_begin[s];
-            end
-
-            if (flying) begin
+            if (flying > 0 && earliest_start <= now + 1.0) begin
                 // step 1 ps with the lobe current
                 #1;
-                now_ps += 1;
-                current_next = drain_current(now_ps);
+                now += 1.0;
+                // A loop over the slots costs more than the rest of the step, so a lone
+                // pulse is read directly.
+                current_next = 0.0;
+                if (flying == 1) begin
+                    position = now - slot_start[lone];
+                    if (position >= 0.0 && position < slot_length[lone] - 1) begin
+                        index = $rtoi(position);
+                        fraction = position - index;
+                        index += slot_base[lone];
+                        current_next = wave[index] + fraction * (wave[index+1] - wave[index]);
+                    end
+                end else begin
+                    for (int s = 0; s < SLOTS; s++) begin
+                        if (!busy[s]) continue;
+                        position = now - slot_start[s];
+                        if (position < 0.0 || position >= slot_length[s] - 1) continue;
+                        index = $rtoi(position);
+                        fraction = position - index;
+                        index += slot_base[s];
+                        current_next += wave[index] + fraction * (wave[index+1] - wave[index]);
+                    end
+                end
                 next_v = a11 * drain_v + a12 * pad_v + b1 * (current_now + current_next);
                 pad_v = a21 * drain_v + a22 * pad_v + b2 * (current_now + current_next);
                 drain_v = next_v;
                 current_now = current_next;
-
-                // flag lobes in the second half period
-                for (int s = 0; s < SLOTS; s++) begin
-                    if (!busy[s]) continue;
-                    for (int k = 1; k <= 4; k++) begin
-                        if (checked[s][k] || 0.5 * (tap[s][k] + tap[s][k+1]) > now_ps) continue;
-                        checked[s][k] = 1'b1;
-                        if (clk_in === 1'b0) begin
-                            late_lobes++;
-                            $warning("betuwa_model: lobe %0d of the pulse fired at %0.3f ns lies in the second half period",
-                                     k, fired_at[s] / 1000.0);
-                        end
-                    end
-                    if (now_ps >= flight_end[s]) busy[s] = 1'b0;
-                end
+                if (now >= next_check) check_lobes(now);
+                if (now >= earliest_end) retire(now);
             end else begin
                 // step the quiet network exactly, up to the next pulse
-                gap = idle_ps;
-                if (soonest < now_ps + gap + 1) gap = $rtoi(soonest - now_ps) - 1;
+                gap = quiet_ps;
+                if (flying > 0 && earliest_start < now + gap + 1.0) gap = $rtoi(earliest_start - now) - 1;
                 if (gap < 1) gap = 1;
                 #(gap);
-                now_ps += gap;
-                for (int j = 0; j < POWERS; j++) begin
-                    if (!gap[j]) continue;
-                    next_v = p11[j] * drain_v + p12[j] * pad_v;
-                    pad_v = p21[j] * drain_v + p22[j] * pad_v;
-                    drain_v = next_v;
+                now += gap;
+                if (gap == quiet_ps) begin
+                    next_v = q11 * drain_v + q12 * pad_v;
+                    pad_v = q21 * drain_v + q22 * pad_v;
+                end else begin
+                    power_of(gap, m11, m12, m21, m22);
+                    next_v = m11 * drain_v + m12 * pad_v;
+                    pad_v = m21 * drain_v + m22 * pad_v;
                 end
+                drain_v = next_v;
                 current_now = 0.0;
             end
             out = pad_v;

@@ -103,7 +103,7 @@ module pulse_top;
 
         $display("pulse_top: pulses %0d, stray firings %0d, late lobes %0d, unknown firings %0d, cut firings %0d",
                  dut.pulses, dut.stray_firings, dut.late_lobes, dut.unknown_firings, dut.cut_firings);
-        $display("pulse_top: record %0d points from %0.3f to %0.3f ns", points,
+        $display("pulse_top: record %0d points from %0.4f to %0.4f ns", points,
                  (start_ps + 0.5) / 1000.0, (stop_ps + 0.5) / 1000.0);
         $finish;
     end
