@@ -31,6 +31,7 @@ module betuwa_model #(
     real mid_ohm;
     real drain_ff;
     real block_ff;
+    real out_ff;
 
     // Figures read by the benches
     int  pulses = 0;
@@ -110,7 +111,7 @@ module betuwa_model #(
     // One key and its values per line, with # starting a comment. Times are in ps and lobe
     // currents in mA into drain. Every key appears exactly once, for every code and lobe:
     //   corner NAME, squarer_ps V, lead_ps CODE V, step_ps CODE K V, edge_ps V,
-    //   lobe_ma K V, mid_ohm V, drain_ff V, block_ff V
+    //   lobe_ma K V, mid_ohm V, drain_ff V, block_ff V, out_ff V (the core's own pad-node capacitance)
     function automatic bit is_number(input string text);
         int i, digits;
         bit point, exponent;
@@ -148,7 +149,7 @@ module betuwa_model #(
     task automatic read_params(input string path);
         int handle, line_number, code, lobe, words, wanted, hash;
         string line, key, word1, word2, word3, word4, value;
-        bit seen_corner, seen_squarer, seen_edge, seen_mid, seen_drain, seen_block;
+        bit seen_corner, seen_squarer, seen_edge, seen_mid, seen_drain, seen_block, seen_out;
         bit seen_lead [0:7];
         bit seen_step [0:7][1:4];
         bit seen_lobe [1:4];
@@ -159,6 +160,7 @@ module betuwa_model #(
         seen_mid = 0;
         seen_drain = 0;
         seen_block = 0;
+        seen_out = 0;
         for (int c = 0; c < 8; c++) begin
             seen_lead[c] = 0;
             for (int k = 1; k <= 4; k++) seen_step[c][k] = 0;
@@ -190,7 +192,7 @@ module betuwa_model #(
 
             // Icarus mishandles case and ?: on strings, so plain if chains are used.
             if (key == "corner" || key == "squarer_ps" || key == "edge_ps" || key == "mid_ohm"
-                    || key == "drain_ff" || key == "block_ff")
+                    || key == "drain_ff" || key == "block_ff" || key == "out_ff")
                 wanted = 2;
             else if (key == "lead_ps" || key == "lobe_ma")
                 wanted = 3;
@@ -231,6 +233,10 @@ module betuwa_model #(
                 if (seen_block) $fatal(1, "betuwa_model: %s line %0d: block_ff given twice", path, line_number);
                 block_ff = value.atoreal();
                 seen_block = 1;
+            end else if (key == "out_ff") begin
+                if (seen_out) $fatal(1, "betuwa_model: %s line %0d: out_ff given twice", path, line_number);
+                out_ff = value.atoreal();
+                seen_out = 1;
             end else if (key == "lead_ps") begin
                 code = index_of(word1, 0, 7);
                 if (code < 0) $fatal(1, "betuwa_model: %s line %0d: code %s is not 0 to 7", path, line_number, word1);
@@ -263,6 +269,7 @@ module betuwa_model #(
         if (!seen_mid) $fatal(1, "betuwa_model: %s has no mid_ohm", path);
         if (!seen_drain) $fatal(1, "betuwa_model: %s has no drain_ff", path);
         if (!seen_block) $fatal(1, "betuwa_model: %s has no block_ff", path);
+        if (!seen_out) $fatal(1, "betuwa_model: %s has no out_ff", path);
         for (int c = 0; c < 8; c++) begin
             if (!seen_lead[c]) $fatal(1, "betuwa_model: %s has no lead_ps for code %0d", path, c);
             for (int k = 1; k <= 4; k++)
@@ -274,8 +281,8 @@ module betuwa_model #(
         // check the ranges
         if (squarer_ps < 0.0) $fatal(1, "betuwa_model: %s: squarer_ps is negative", path);
         if (edge_ps <= 0.0) $fatal(1, "betuwa_model: %s: edge_ps must be positive", path);
-        if (mid_ohm <= 0.0 || drain_ff < 0.0 || block_ff <= 0.0)
-            $fatal(1, "betuwa_model: %s: mid_ohm and block_ff must be positive, drain_ff not negative", path);
+        if (mid_ohm <= 0.0 || drain_ff < 0.0 || block_ff <= 0.0 || out_ff < 0.0)
+            $fatal(1, "betuwa_model: %s: mid_ohm and block_ff must be positive, drain_ff and out_ff not negative", path);
         for (int c = 0; c < 8; c++) begin
             if (lead_ps[c] < 0.0) $fatal(1, "betuwa_model: %s: lead_ps %0d is negative", path, c);
             for (int k = 1; k <= 4; k++)
@@ -294,7 +301,7 @@ module betuwa_model #(
         h = 1.0e-12;
         c_drain = drain_ff * 1.0e-15;
         c_block = block_ff * 1.0e-15;
-        c_pad = PAD_FF * 1.0e-15;
+        c_pad = (PAD_FF + out_ff) * 1.0e-15;
         g_mid = 1.0 / mid_ohm;
         g_load = 1.0 / LOAD_OHM;
 
