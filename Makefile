@@ -10,7 +10,7 @@ CORE_PARTS := delay_line former_nand former_nor combiner
 
 XSCHEM_NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all tools netlists layout budget sim check test signoff clean former trim crossings contributions layout_png control
+.PHONY: all tools netlists layout budget sim check test signoff clean former trim crossings contributions layout_png control model
 
 all: netlists layout control
 
@@ -80,7 +80,7 @@ test:
 
 # Sign off every configuration; SIGNOFF FAIL or ERROR stops the build.
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-signoff: netlists layout
+signoff: netlists layout control
 	@for config in $(CONFIGS); do \
 	  echo "signoff run $$config"; \
 	  signoff run $$config || exit 1; \
@@ -110,3 +110,12 @@ crossings: netlists layout
 # Rank the delay-line devices by their share of the step mismatch
 contributions: netlists
 	tclsh scripts/contributions.tcl -jobs $(JOBS)
+
+# Measure the model's parameters at the three corners and rewrite model/params
+MODEL_RUN := $(BUILD)/signoff/betuwa.sim.model/spec/model
+model: netlists layout control
+	signoff sim signoff/betuwa.toml model --samples 0
+	@mkdir -p model/params
+	for corner in tt_1v80_27c ss_1v70_m20c ff_1v90_85c; do \
+	  cp $(MODEL_RUN)/$$corner/$$corner.params model/params/ || exit 1; \
+	done

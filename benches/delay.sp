@@ -1,6 +1,6 @@
 Delay line steps
 
-.include $ROOT/spice/betuwa.spice
+.include $ROOT/benches/generator.spice
 .include $ROOT/spice/wire_loads.spice
 
 * trim code, set per run with --at code=N; the default is the typical code of trim/codes.csv
@@ -18,7 +18,7 @@ vtrim0 trim0 0 {vdd*(code-2*floor(code/2))}
 vclk source 0 sin(0 0.3 100meg 0 0 90)
 rsource source clk_in 50
 
-xtop vdd 0 clk_in out fire_n trim2 trim1 trim0 betuwa
+xtop vdd 0 clk_in out fire_n trim2 trim1 trim0 generator
 
 * antenna port
 rload out 0 50

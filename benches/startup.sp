@@ -1,6 +1,6 @@
 Squarer start-up
 
-.include $ROOT/spice/betuwa.spice
+.include $ROOT/benches/generator.spice
 .include $ROOT/spice/wire_loads.spice
 
 * supply ramp and static pins, code 4 with firing off
@@ -18,7 +18,7 @@ rsource source clk_in 50
 rload out 0 50
 cpad out 0 250f
 
-xtop vdd 0 clk_in out fire_n trim2 trim1 trim0 betuwa
+xtop vdd 0 clk_in out fire_n trim2 trim1 trim0 generator
 
 * ready_ns is the first rising edge of sq after which every period has a high level
 * within 10% of the final rail, a low level within 10% of ground and a length within

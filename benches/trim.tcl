@@ -90,7 +90,7 @@ destroy all
 "
 }
 
-set top [read_file [file join $root spice betuwa.spice]]
+set top [read_file [file join $root benches generator.spice]]
 set loads [read_file [file join $root spice wire_loads.spice]]
 set deck "* betuwa trim search at $corner
 .include $env(SIGNOFF_HEADER)
@@ -107,7 +107,7 @@ vfire fire_n 0 0
 vtrim2 trim2 0 {$vdd*floor(trim_code/4)}
 vtrim1 trim1 0 {$vdd*(floor(trim_code/2)-2*floor(trim_code/4))}
 vtrim0 trim0 0 {$vdd*(trim_code-2*floor(trim_code/2))}
-xtop vdd 0 clk_in out fire_n trim2 trim1 trim0 betuwa
+xtop vdd 0 clk_in out fire_n trim2 trim1 trim0 generator
 
 * antenna port
 rload out 0 50

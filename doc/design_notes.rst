@@ -302,6 +302,94 @@ Start-up bench with its enable unconnected
    now on ``fire_n``, tied to the supply, so the core is held off as a part
    is at power-up.
 
+Model
+-----
+
+Lobes as charge between zero crossings
+   The model's first lobe amplitudes were each lobe's charge, taken between
+   the zero crossings of the branch current (drain held at mid-rail), over
+   its step. The fit then wanted a 13.8 ps edge and the model peaked at
+   4.32 GHz against 4.19 GHz on the transistors (3.1%), with 24.5 dB of 1 GHz
+   rejection against 31.4 dB. The lobes overlap and cancel where they meet,
+   so those charges read about 40% low, and a smoothed window whose area is
+   held cannot reach the measured peaks (up to 1.5 times the mean). The
+   amplitudes now follow by least squares with the edge and the delay of the
+   first lobe searched (``measure/lobes.tcl``). At tt_1v80_27c code 5 that
+   gives +0.91, -2.21, +2.03 and -0.74 mA with a 22.5 ps edge and 13.5% of
+   the record's RMS left unfitted, and the model peaks at 4.185 GHz against
+   4.192 GHz (0.17%), with 32.1 dB against 31.4 dB, 0.441 ns against
+   0.446 ns and 180 mV against 177 mV (scratch run of ``benches/model.tcl``
+   at typical on the extracted core, static control pins).
+
+Branch currents into a held drain
+   The drain voltage of the running generator moves by tens of mV, so the
+   branch currents are read with drain held at mid-rail by a source, and the
+   output network is taken apart by one AC point at 4 GHz (9.5 kohm
+   mid-rail, 47 fF on drain, 1.12 pF DC block and 12 fF of the core's own on
+   the pad at typical). The held-drain current through that network alone
+   gives 4.189 GHz, so holding drain moves the peak by less than 0.1%.
+
+Code held at reset against a new request
+   The model bench at ss_1v70_m20c first peaked at 3.03 GHz against 4.32 GHz.
+   Its stimulus raised ``tx_en`` with ``trim_in`` at code 6 from the release
+   of reset, and the enable, two flops deep, turned firing on before the
+   trim request had passed its three flops, so the whole burst fired at the
+   reset code 5, which is slow at ss. A part released from reset with its
+   code and its enable together would do the same. ``tx_control`` now starts
+   a burst only when the request is held and settled, and the model at
+   ss_1v70_m20c code 6 peaks at 4.23 GHz against 4.32 GHz.
+
+Control logic
+-------------
+
+Hold after a trim change
+   The ``enable`` bench's settling run (core alone at 100 MHz, codes 0 and 7
+   changed 0.5 ns and 5.5 ns before a firing edge) shows the step within 1%
+   10.5 ns after a change to code 7 (2.5% at 5.5 ns) and 5.5 ns after a
+   change to code 0, at tt_1v80_27c. The same run at ss_1v70_m20c gives the
+   same 10.5 ns (3.2% at 5.5 ns). ``HOLD_PERIODS`` is 1, so the first pulse
+   after an update comes at least two ``clk_sq`` edges and about 4 ns later,
+   23 ns after the code moves.
+
+Routed logic in the typical runs only
+   The routed ``tx_control`` (50 kit cells, 55 routed nets) triples the
+   device count that ngspice solves, so it joins the nominal run at
+   tt_1v80_27c of the ``pulse`` and ``pulse_schematic`` benches, which the
+   power rows judge, the ``model`` bench's whole-generator run at typical,
+   and the ``enable`` bench. The mismatch samples and the other corners keep
+   ``fire_n`` and the trim code on static pins (``benches/generator.spice``).
+   Under ``tx_control`` the first pulse comes four periods later (reset
+   release and the enable's synchroniser), so those runs are four periods
+   longer and measure the same three edges after as many pulses.
+
+Time step of the enable bench
+   A ``tran 2p`` line caps ngspice's internal step at 2 ps, and the 245 ns
+   enable sequence with the routed logic ran for over 9 minutes of CPU before
+   it was stopped. The bench only counts pulses over 30 mV there, so it runs
+   with a 10 ps cap, which ngspice refines at every edge. The settling run,
+   which reads the step to 1%, keeps 2 ps.
+
+Reset during a pulse
+   Finding 25 asks that a reset raise ``fire_n`` only while ``clk_sq`` is
+   high. The reset stays asynchronous, so that it stops firing with no
+   clock running and at power-up. A reset that arrives within about half a
+   nanosecond after a firing edge can cut that one pulse short, and the
+   datasheet says so.
+
+Planted faults
+--------------
+
+Half-length starving devices in the drawn half cell
+   The model fault halves the length of the ten MS devices (0.5 to 0.25 um) in
+   the schematic and the layout alike. The layout script derives the half
+   cell's pitch from MS, so a plain change of its table row leaves no room for
+   the other devices, and eight or six fingers moved the bias column into the
+   trim inverters and shorted them. The patch therefore keeps the row's
+   0.5 um finger slots and draws each gate at 0.25 um in its middle. LVS
+   matches (``signoff run signoff/pulse_core.toml --only lvs`` on a patched
+   copy); Magic reports 160 poly.4 spacings at the narrowed gates, which the
+   fault's own run does not judge.
+
 Against the budget
 ------------------
 

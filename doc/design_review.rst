@@ -74,9 +74,8 @@ First review
 Second review
 -------------
 
-These cases concern the control logic, which is not built yet. Each rule below
-is part of the description of ``tx_control`` in ``doc/tx_control.rst`` and
-stands in pending until the logic and its bench exist.
+These cases concern the control logic. Each rule below is part of
+``tx_control`` (``rtl/tx_control.sv``), described in ``doc/tx_control.rst``.
 
 Cases 8 and 9 both come from a fall of ``fire_en`` while ``sq`` is high, and a
 hand run of the whole generator at typical shows it on the transistors. The
@@ -105,30 +104,35 @@ the NOR enable.
      - An asynchronous reset while clk_in is low clears fire_en with sq high, so the enable NAND
        output rises and all four formers fire with no clock edge, and under the code-3 reset trim.
      - extra pulse
-     - rst_n is synchronised. It clears fire_en only after sq has fallen, while the NAND output is
-       already high, and the trim returns to code 3 one clock later.
-     - pending ``control_reset_sync``.
+     - Replaced by finding 18. The reset sets fire_n high at once, which under the NOR enable can
+       only make c1 fall, and its release is synchronised.
+     - The ``control`` bench (a reset at every phase of a burst and at power-up, no pulse from it),
+       ``control_reset``, and the ``enable`` bench on the transistors (``control_quiet``).
    * - 9
      - With clk_sq read as the squared clk_in, fire_en drops just after sq rises and fires a full
        pulse in the wrong half period at the end of every burst.
      - extra pulse
      - clk_sq has the polarity of sq (clk_in inverted), and the squarer drives it from its own
        inverter. An enable bench on transistors counts pulses through one enable and one disable.
-     - ``xschem/squarer.sch`` (clk_sq beside sq), pending ``control_gating``.
+     - ``xschem/squarer.sch`` (clk_sq beside sq), the ``enable`` bench with the routed tx_control
+       (``control_gating``, ``control_quiet``).
    * - 10
      - trim_in changing at the last capturing edge can be captured torn (011 to 100 read as 000)
        and held for a whole burst, so the peak sits near 2.9 GHz.
      - breaks psd_peak
      - trim_in is synchronised and the held code is updated only when two successive samples agree.
        The bench skews the bits around the start of firing.
-     - pending ``control_trim_capture``.
+     - The ``control`` bench (trim_in changing at every edge around the start of firing, bits
+       skewed by up to a quarter period) and its planted fault
+       ``tests/faults/control_trim_while_firing.patch`` (``control_bench``).
    * - 11
      - Both power rows run the squarer and the core alone, while tx_control and its clock load draw
        about 0.065 mW more.
      - breaks power
      - The budget has a line for tx_control and the clk_sq wire. Both typical power runs must include
        its routed cells, clocked by clk_sq.
-     - ``make budget`` (power lines), pending ``power_with_control``.
+     - ``make budget`` (power lines), and the typical runs of ``pulse`` and ``pulse_schematic``,
+       which carry the routed tx_control (``power``, ``power_schematic``).
 
 Third review
 ------------
@@ -196,19 +200,22 @@ are those of the second delay line, which findings 12 and 13 led to.
      - CI, fault not caught by its row
      - The model applies the enable gate and holds one step set per code and corner, and the length
        fault changes schematic and layout alike.
-     - pending ``model`` and ``fault_model``.
+     - ``model/betuwa_model.sv`` (c1 = NOR(sq, fire_n), eight step sets per corner), the ``model``
+       bench (``model_agreement``, ``model_peak``, ``model_params``), and the planted fault
+       ``tests/faults/model_short_starving.patch`` (``model_peak``).
    * - 18
      - With the NAND enable a reset is unknown at power-up or fires a pulse.
      - extra pulse
      - The enable is c1 = NOR(sq, fire_n) with fire_n active low, so a disable or a reset only makes
        c1 fall, and a falling wave fires no former.
-     - ``xschem/delay_line.sch`` (enable stage), pending ``control_reset_sync`` and ``control_gating``.
+     - ``xschem/delay_line.sch`` (enable stage), the ``control`` and ``enable`` benches.
    * - 19
      - The bias settles over several nanoseconds after a trim change, and firing may start on the next
        edge.
      - first pulses off frequency
-     - tx_control holds firing off for the settling time that the enable bench measures.
-     - pending ``control_gating``.
+     - tx_control holds firing off for HOLD_PERIODS edges after a code change, against the settling
+       time that the enable bench measures.
+     - ``enable.settle_ns`` (``trim_settle``), the ``control`` bench (no pulse within the hold).
 
 Review of the second delay line
 -------------------------------
@@ -262,8 +269,9 @@ reconstruction of the line. The figures in the cases are the reviewer's.
      - A reset that raises fire_n 30 to 70 ps after a firing edge leaves a runt on t0 and a pulse with
        its first lobe cut short.
      - note
-     - Reset raises fire_n only while clk_sq is high, the rule of any enable change.
-     - pending ``control_reset_sync``.
+     - Not changed. The reset raises fire_n at once, so that a reset stops firing with no clock
+       running. The cut pulse is a single short pulse at the reset, and the datasheet states it.
+     - ``doc/tx_control.rst`` and ``doc/datasheet.rst`` (reset during a pulse).
    * - 26
      - The static NOR dummy on sw1 swings its full Miller load, which the real former inputs on sw3 and
        sw5 do not, so step 1 runs about 8% short.

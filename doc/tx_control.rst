@@ -1,22 +1,63 @@
 Control logic
 =============
 
-``tx_control`` is not built yet. Until it exists, ``betuwa`` brings
-``fire_n`` and the trim code straight to its pins, and every bench holds
-them static. This page holds the rules that the logic must follow when it is
-written, because each one closes a case in which the generator fires a pulse
-that nobody asked for or holds a wrong trim code.
+``tx_control`` (``rtl/tx_control.sv``) turns the sensor chip's asynchronous
+enable and trim request into the two signals that the pulse core reads:
+``fire_n``, the active-low enable of the delay line, and the held trim code.
+It is clocked by ``clk_sq``, which has the polarity of ``sq`` (``clk_in``
+inverted) and comes from an inverter of the squarer's own, beside the one that
+drives ``sq``. It is placed and routed by the kit's stock OpenROAD flow on
+sky130hd (``make control``).
 
-Clock
+The delay line's enable is c1 = NOR(``sq``, ``fire_n``). The pulse fires on
+the falling edge of ``sq`` (the rising edge of ``clk_in``) while ``fire_n`` is
+low. While ``sq`` is high, c1 is low whatever ``fire_n`` does, so ``fire_n``
+changes only in that half period, on the rising edge of ``clk_sq``. A rise of
+``fire_n`` can only hold c1 low or make it fall, and a falling wave fires no
+former, so a disable or a reset never fires a pulse.
+
+Ports
 -----
 
-``tx_control`` is clocked by ``clk_sq``, which has the polarity of ``sq``
-(``clk_in`` inverted). The squarer drives ``clk_sq`` from an inverter of its
-own, beside the one that drives ``sq``. The enable gate is
-c1 = NOR(``sq``, ``fire_n``), so the pulse fires on the falling edge of
-``sq`` (the rising edge of ``clk_in``) while ``fire_n`` is low. While ``sq``
-is high, c1 is low whatever ``fire_n`` does, so ``fire_n`` may only change in
-that half period, on the rising edge of ``clk_sq``.
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - ``clk_sq``
+     - input
+     - clock, the polarity of ``sq``
+   * - ``rst_n``
+     - input
+     - asynchronous reset, active low
+   * - ``tx_en``
+     - input
+     - firing enable, asynchronous
+   * - ``trim_in[2:0]``
+     - input
+     - trim code request, asynchronous
+   * - ``fire_n``
+     - output
+     - enable of the delay line, active low
+   * - ``trim[2:0]``
+     - output
+     - trim code held for the delay line
+
+.. list-table:: Parameters
+   :header-rows: 1
+
+   * - Parameter
+     - Value
+     - Meaning
+   * - ``RESET_CODE``
+     - 5
+     - trim code after reset, the code that the trim search picks at
+       ``tt_1v80_27c`` (``trim/codes.csv``)
+   * - ``HOLD_PERIODS``
+     - 3
+     - ``clk_sq`` edges for which firing stays off after a change of the held
+       code or a reset
 
 Rules
 -----
@@ -27,29 +68,63 @@ Rules
    * - Signal
      - Rule
    * - ``fire_n``
-     - Changes only on the rising edge of ``clk_sq``, while ``sq`` is high and
-       c1 low, so a change never makes a rising edge of c1. A disable ends a
-       burst without a pulse in the wrong half period.
+     - A flop on the rising edge of ``clk_sq``, so it changes while ``sq`` is
+       high and c1 low. It goes low one edge after the synchronised enable is
+       high, the hold count is zero and no code update is taken, and high one
+       edge after the synchronised enable falls.
    * - ``rst_n``
-     - Asserted asynchronously: it sets ``fire_n`` high and the trim to its
-       reset code at once. A high ``fire_n`` can only hold c1 low or make it
-       fall, so a reset at any time fires nothing. Its release is
-       synchronised to ``clk_sq``.
+     - Asserted, it clears a two-flop reset synchroniser at once, whose output
+       sets ``fire_n`` high and the trim to ``RESET_CODE`` asynchronously. Its
+       release passes the synchroniser, two ``clk_sq`` edges.
    * - ``tx_en``
-     - Sampled by two flip-flops on ``clk_sq``.
+     - Sampled by two flops on ``clk_sq``. Firing starts on the third rising
+       edge of ``clk_in`` after the edge that first samples it, and a burst of N
+       periods fires N pulses.
    * - ``trim_in[2:0]``
-     - Synchronised. The held code is updated only while firing is off and only
-       when two successive samples agree, so a code that changes as firing starts
-       is never captured torn. Firing then stays off for the periods that the
-       bias needs to settle.
+     - Two flops per bit, then a third that keeps the previous sample. The held
+       code is updated only while ``fire_n`` is high and only when two successive
+       samples agree, so a code that changes as firing starts, or whose bits
+       arrive up to a quarter period apart, is never held torn. After every
+       update, and after a reset, firing stays off for ``HOLD_PERIODS`` edges.
 
-The reset code is still open: the plan names code 3, but the trim search
-chooses code 5 at ``tt_1v80_27c`` (``trim/codes.csv``), so the reset code is
-set with the control logic.
+Reset during a pulse
+--------------------
 
-Power
------
+The reset acts at once, so a reset that arrives while a firing wave is still
+in the first cells of the delay line makes c1 fall behind it. The wave is cut
+short and that one pulse leaves with its later lobes weak or missing. The
+window is about half a nanosecond after the rising edge of ``clk_in`` at
+typical (the latency to the first tap and the first steps). No pulse is fired
+by the reset, and the next pulse after its release is whole.
 
-The budget holds 0.065 mW for the control logic and the ``clk_sq`` wire. Both
-power rows at typical must include the routed cells, clocked by ``clk_sq``,
-once they exist.
+Trim settling
+-------------
+
+The bias of the delay line settles over several nanoseconds after the trim
+code moves. The ``enable`` bench measures the time from a change between codes
+0 and 7, the largest, until the step is within 1% of its final value, and the
+``trim_settle`` row holds it below the time that ``tx_control`` keeps firing
+off after an update. With ``HOLD_PERIODS`` at 3, the first pulse after an
+update comes at least 4 periods and 4 ns later, 44 ns in all.
+
+Timing
+------
+
+``flow/tx_control`` holds the flow's configuration and constraints. The flow
+repairs and times the slow (``ss_100C_1v60``) and fast (``ff_n40C_1v95``)
+Liberty corners with a 5% derate. ``fire_n`` and ``trim`` must settle within
+4 ns of ``clk_sq`` at the port, which leaves 1 ns of the half period for the
+core. The asynchronous inputs reach only the first stage of their
+synchronisers. Their hold and removal checks are cut, and a 5 ns maximum delay
+bounds the skew between the trim bits. The flow's merged report gives one worst
+slack over both corners, so ``make control`` also times the routed database
+with one corner loaded at a time, as sign-off does, into
+``6_corner_slow.rpt`` and ``6_corner_fast.rpt``. ``tclsh
+scripts/control_flow.tcl report`` reads those and the router's report and
+prints the ``control_flow`` figures.
+
+The routed netlist of kit cells, with each net's wire capacitance from the
+flow's SPEF, is written to ``build/spice/tx_control.spice`` and joins the
+transistors in the typical runs of the ``pulse`` and ``pulse_schematic``
+benches, in the ``model`` bench's whole-generator run and in the ``enable``
+bench.

@@ -2,7 +2,7 @@
 
 module tx_control #(
     parameter logic [2:0] RESET_CODE = 3'd5,
-    parameter int HOLD_PERIODS = 3
+    parameter int HOLD_PERIODS = 1
 ) (
     input  logic       clk_sq,   // polarity of sq, i.e. clk_in inverted
     input  logic       rst_n,    // asynchronous, active low
@@ -23,6 +23,7 @@ module tx_control #(
     logic [2:0] trim_previous;
     logic [HOLD_WIDTH-1:0] hold;
     logic       update;
+    logic       request_held;
 
     // Release reset on clk_sq
     // Assertion reaches every other flop through reset_sync_n at once, so fire_n
@@ -69,10 +70,15 @@ module tx_control #(
         end
     end
 
-    // Fire only when enabled, settled and not updating
+    // Start firing only on a held and settled code, then fire while enabled
+    // A burst waits until the request has passed its synchroniser and is held,
+    // so a code set together with tx_en, or at the release of reset, is the
+    // one that fires. Once firing, a new request waits for the burst to end.
+    assign request_held = (trim_sample == trim_previous) && (trim_sample == trim);
+
     always_ff @(posedge clk_sq or negedge reset_sync_n) begin
         if (!reset_sync_n) fire_n <= 1'b1;
-        else               fire_n <= !(enable_stages[1] && !update && hold == '0);
+        else               fire_n <= !(enable_stages[1] && hold == '0 && (!fire_n || request_held));
     end
 
 endmodule
