@@ -10,7 +10,7 @@ CORE_PARTS := delay_line former_nand former_nor combiner
 
 XSCHEM_NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all tools netlists layout budget sim check test signoff clean former trim crossings contributions layout_png
+.PHONY: all tools netlists layout budget sim check test signoff clean former trim crossings contributions layout_png plots datasheet
 
 all: netlists layout
 
@@ -59,8 +59,19 @@ tools:
 	@command -v gnuplot >/dev/null && echo 'package require csv' | tclsh >/dev/null 2>&1 || { \
 	  apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq gnuplot-nox tcllib; }
 
+# Sign-off run that the budget, the plots and the datasheet table read
+SIGNOFF_RUN ?= $(BUILD)/signoff/betuwa
+
 budget:
-	tclsh budget/budget.tcl
+	tclsh budget/budget.tcl $(SIGNOFF_RUN)
+
+# Draw the datasheet plots into doc/plots
+plots: tools
+	tclsh scripts/plot_datasheet.tcl $(SIGNOFF_RUN)
+
+# Write the datasheet's figure table and its plots
+datasheet: plots
+	tclsh scripts/datasheet_table.tcl $(SIGNOFF_RUN)
 
 # Run the generator at typical, print its figures and plot its pulse.
 SIM_RECORD := $(BUILD)/signoff/betuwa.sim.pulse/spec/pulse/tt_1v80_27c/record.raw
