@@ -11,7 +11,7 @@
 #   I_k(f) = w_k s_k (exp(-j2pi f t_k) - exp(-j2pi f t_k+1)) / (j2pi f) * exp(-(2pi f sigma)^2/2)
 #   V_out(f) = I(f) Z_d(f) Z_load(f) / (Z_dc(f) + Z_load(f))
 #
-# Usage: tclsh budget/budget.tcl
+# Usage: tclsh budget/budget.tcl ?RUN?
 
 namespace eval budget {
     variable pi [expr {acos(-1.0)}]
@@ -31,7 +31,22 @@ namespace eval budget {
 
     # drain capacitance: 20 fF of wire, about 25 fF of branch drain junctions,
     # and the MIM top plate's share (its bottom plate hangs on the pad)
+
+    # lobe weight sigma, from the branch charge sigma the NMOS finger was sized for
+    variable weight_sigma 0.02
+
+    # corners after trim, as in the corner shift section
+    variable trimmed {
+        tt_1v80_27c  {}
+        ss_1v70_m20c {step 107.2e-12 sigma_edge 33e-12 i_inner 1.0e-3}
+        ff_1v90_85c  {step 92.8e-12 sigma_edge 20e-12 i_inner 1.6e-3}
+    }
+    variable draws 240
+    variable group 12
+    variable seed 20261224
 }
+
+source [file join [file dirname [file normalize [info script]]] .. scripts run_data.tcl]
 
 # complex arithmetic on {re im} pairs
 proc budget::cadd {a b} { list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}] }
@@ -302,6 +317,216 @@ proc budget::main {} {
     puts [format "  %-46s %6.3f mW" "margin to 1.2 mW" [expr {1.2 - $total}]]
 }
 
+# Fixed-seed LCG (Numerical Recipes constants) and Box-Muller, so every run draws the same samples
+proc budget::uniform {} {
+    variable state
+    set state [expr {($state * 1664525 + 1013904223) % 4294967296}]
+    expr {($state + 0.5) / 4294967296.0}
+}
+
+proc budget::normal {} {
+    variable pi
+    expr {sqrt(-2.0 * log([uniform])) * cos(2 * $pi * [uniform])}
+}
+
+# 1 GHz rejection on a 100 MHz grid refined to 10 MHz around the peak
+proc budget::quick_rejection {design} {
+    set best 0.0
+    set peak 0.0
+    for {set i 10} {$i <= 100} {incr i} {
+        set level [cabs [spectrum $design [expr {$i * 100e6}]]]
+        if {$level > $best} { set best $level; set peak [expr {$i * 100e6}] }
+    }
+    set center $peak
+    for {set i -10} {$i <= 10} {incr i} {
+        set level [cabs [spectrum $design [expr {$center + $i * 10e6}]]]
+        if {$level > $best} { set best $level }
+    }
+    expr {20 * log10($best / [cabs [spectrum $design 1e9]])}
+}
+
+# net charge of the lobe currents in percent of one polarity
+proc budget::net_charge {design} {
+    set net 0.0
+    set total 0.0
+    foreach lobe [lobes $design] {
+        lassign $lobe start stop weight
+        set net [expr {$net + $weight * ($stop - $start)}]
+        set total [expr {$total + abs($weight) * ($stop - $start)}]
+    }
+    expr {100 * $net / ($total / 2)}
+}
+
+proc budget::median {values} {
+    set sorted [lsort -real $values]
+    set count [llength $sorted]
+    set middle [expr {$count / 2}]
+    if {$count % 2} { return [lindex $sorted $middle] }
+    expr {([lindex $sorted [expr {$middle - 1}]] + [lindex $sorted $middle]) / 2.0}
+}
+
+proc budget::sigma {values} {
+    set count [llength $values]
+    if {$count < 2} { return 0.0 }
+    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
+    set sum 0.0
+    foreach value $values { set sum [expr {$sum + ($value - $mean) ** 2}] }
+    expr {sqrt($sum / ($count - 1))}
+}
+
+# Draw mismatch samples of one corner
+# Steps and weights are drawn together, so the steps-alone column sees the same
+# step draws as the column with both.
+proc budget::monte_carlo {design step_sigmas} {
+    variable weight_sigma
+    variable draws
+    set base [dict get $design step]
+    set outer [dict get $design outer]
+    set charge [dict get $design charge]
+    set weights [list [expr {$outer*$charge}] -1.0 $charge [expr {-$outer}]]
+    set results {}
+    for {set draw 0} {$draw < $draws} {incr draw} {
+        set steps [lmap sigma $step_sigmas {expr {$base * (1.0 + $sigma * [normal])}}]
+        set drawn [lmap weight $weights {expr {$weight * (1.0 + $weight_sigma * [normal])}}]
+        set alone [with $design steps $steps]
+        set both [with $design steps $steps weights $drawn]
+        lappend results [list [quick_rejection $alone] [net_charge $alone] [quick_rejection $both] [net_charge $both]]
+    }
+    return $results
+}
+
+# Median over groups of 12 draws of the lowest, or of the range
+proc budget::of_groups {values how} {
+    variable group
+    set figures {}
+    for {set first 0} {$first + $group <= [llength $values]} {incr first $group} {
+        set part [lrange $values $first [expr {$first + $group - 1}]]
+        set low [tcl::mathfunc::min {*}$part]
+        lappend figures [expr {$how eq "lowest" ? $low : [tcl::mathfunc::max {*}$part] - $low}]
+    }
+    median $figures
+}
+
+proc budget::spread_row {figure corner alone both measured} {
+    puts [format "  %-32s %-13s %14s %14s   %s" $figure $corner $alone $both $measured]
+}
+
+# print the budget against a sign-off run
+proc budget::spread {run} {
+    variable nominal
+    variable trimmed
+    variable draws
+    variable group
+    variable seed
+    variable weight_sigma
+    variable state $seed
+
+    puts ""
+    set values_file [file join $run spec values.csv]
+    if {![file exists $values_file]} {
+        puts "Budget against the measured spread: no sign-off figures in $run, so the measured columns need signoff run signoff/betuwa.toml"
+        return
+    }
+    if {[catch {::run_data::values $run} values]} {
+        puts "Budget against the measured spread: $values"
+        return
+    }
+    if {[catch {::run_data::label $run} label]} { set label $run }
+
+    # measured step sigmas, steps 1 to 4
+    set step_sigmas {}
+    set step_notes {}
+    foreach row {step_mismatch_1 step_mismatch step_mismatch_3 step_mismatch_4} {
+        set value [lindex [::run_data::pick $values $row] 0]
+        if {$value eq ""} {
+            lappend step_sigmas 0.04
+            lappend step_notes "not measured"
+        } else {
+            lappend step_sigmas $value
+            lappend step_notes [format "%.2f%%" [expr {100 * $value}]]
+        }
+    }
+
+    puts "Budget against the measured spread, $label"
+    puts [format "Monte Carlo of the four-tap sum: %d draws (medians over groups of %d), seed %d, the measured step sigmas," \
+        $draws $group $seed]
+    puts [format "and a lobe weight sigma of %.1f%% per lobe in the last column" [expr {100 * $weight_sigma}]]
+    puts "The budget's net lobe charge is that of the lobe currents, which the pad's half-period charge exceeds by up to 30%."
+    spread_row figure corner "budget, steps" "with weights" measured
+
+    # step sigma
+    foreach k {1 2 3 4} note $step_notes {
+        set row [expr {$k == 2 ? "step_mismatch" : "step_mismatch_$k"}]
+        spread_row "step $k sigma/mean" tt_1v80_27c 4.00% "" "$note (row $row)"
+    }
+
+    # draw and measure each corner
+    set typical_peak ""
+    foreach {corner change} $trimmed {
+        set design [dict merge $nominal $change]
+        set results [monte_carlo $design $step_sigmas]
+        set rejection_alone [lmap result $results {lindex $result 0}]
+        set charge_alone [lmap result $results {lindex $result 1}]
+        set rejection_both [lmap result $results {lindex $result 2}]
+        set charge_both [lmap result $results {lindex $result 3}]
+
+        set charges {}
+        for {set sample 1} {$sample <= 99} {incr sample} {
+            set log [file join $run spec pulse ${corner}_sample_$sample command.log]
+            if {![file exists $log]} break
+            if {![catch {::run_data::figure $log net_charge_pct} value]} { lappend charges $value }
+        }
+        set log [file join $run spec pulse $corner command.log]
+        if {[catch {::run_data::figure $log net_charge_pct} charge_nominal]} { set charge_nominal "" }
+        if {[catch {::run_data::figure $log lf_rejection_db} rejection_nominal]} { set rejection_nominal "" }
+        set samples [::run_data::pick $values lf_rejection $corner 1]
+
+        if {[llength $charges] > 1} {
+            set low [tcl::mathfunc::min {*}$charges]
+            set high [tcl::mathfunc::max {*}$charges]
+            set sigma_text [format "%.2f%% (%d samples)" [sigma $charges] [llength $charges]]
+            set range_text [format "%.1f%% (%+.1f to %+.1f%%)" [expr {$high - $low}] $low $high]
+        } else {
+            set sigma_text "not measured"
+            set range_text "not measured"
+        }
+        if {$charge_nominal ne ""} { append sigma_text [format ", nominal %+.1f%%" $charge_nominal] }
+        spread_row "net lobe charge sigma" $corner [format "%.2f%%" [sigma $charge_alone]] \
+            [format "%.2f%%" [sigma $charge_both]] $sigma_text
+        spread_row "net lobe charge range of $group" $corner [format "%.1f%%" [of_groups $charge_alone range]] \
+            [format "%.1f%%" [of_groups $charge_both range]] $range_text
+
+        set nominal_text [expr {$rejection_nominal eq "" ? "not measured" : [format "%.1f dB (nominal)" $rejection_nominal]}]
+        set lowest_text [expr {[llength $samples] ? [format "%.1f dB (of %d samples)" [tcl::mathfunc::min {*}$samples] [llength $samples]] : "not measured"}]
+        spread_row "1 GHz rejection, median" $corner [format "%.1f dB" [median $rejection_alone]] \
+            [format "%.1f dB" [median $rejection_both]] $nominal_text
+        spread_row "1 GHz rejection, lowest of $group" $corner [format "%.1f dB" [of_groups $rejection_alone lowest]] \
+            [format "%.1f dB" [of_groups $rejection_both lowest]] $lowest_text
+    }
+
+    # peak shift after trim
+    set peaks [dict create]
+    foreach corner [dict keys $trimmed] {
+        set found [::run_data::pick $values psd_peak $corner]
+        if {[llength $found]} { dict set peaks $corner [expr {[tcl::mathop::+ {*}$found] / [llength $found]}] }
+    }
+    set budget_typical [lindex [psd $nominal] 0]
+    foreach corner {ss_1v70_m20c ff_1v90_85c} {
+        set shift [expr {100 * ([lindex [psd [dict merge $nominal [dict get $trimmed $corner]]] 0] / $budget_typical - 1)}]
+        if {[dict exists $peaks $corner] && [dict exists $peaks tt_1v80_27c]} {
+            set here [dict get $peaks $corner]
+            set there [dict get $peaks tt_1v80_27c]
+            set text [format "%+.1f%% (%.2f against %.2f GHz)" [expr {100 * ($here / $there - 1)}] $here $there]
+        } else {
+            set text "not measured"
+        }
+        spread_row "PSD peak shift from typical" $corner [format "%+.1f%%" $shift] "" $text
+    }
+}
+
 if {[info script] eq $::argv0} {
     budget::main
+    set run [lindex $::argv 0]
+    if {$run eq ""} { set run [file join $::run_data::root build signoff betuwa] }
+    budget::spread $run
 }
