@@ -1,0 +1,249 @@
+Betuwa datasheet
+================
+
+Betuwa is an impulse-radio UWB pulse generator for SKY130 with 1.8 V
+devices. It is clocked at 100 MHz, and while firing is enabled every rising
+edge of the clock fires one approximate fifth-derivative Gaussian pulse into
+a 50 ohm antenna port, with its spectral peak near 4 GHz. The clock is
+squared inside, a delay line of four trimmed 100 ps steps opens four current
+lobes of alternating sign, and their sum reaches the pad through an on-chip
+DC block. The control logic (``tx_control``) synchronises the enable, the
+trim code and the reset to the squared clock, so you can drive them from any
+clock domain.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - ``vdd``, ``vss``
+     - supply
+     - 1.8 V supply and ground
+   * - ``clk_in``
+     - input
+     - 100 MHz clock, a sine from a 50 ohm source, AC-coupled inside
+   * - ``out``
+     - output
+     - antenna port, DC-blocked inside, for a 50 ohm load
+   * - ``tx_en``
+     - input
+     - firing enable, active high, asynchronous
+   * - ``trim_in[2:0]``
+     - input
+     - delay trim code, asynchronous. The reset code is 5, and a higher code
+       gives a shorter step.
+   * - ``rst_n``
+     - input
+     - reset, active low, asynchronous
+
+``tx_en`` and ``trim_in`` are sampled by the control logic on the rising edge
+of ``clk_sq``, the squared clock, which has the polarity of ``clk_in``
+inverted. A sample is therefore taken shortly after each falling edge of
+``clk_in``, half a period away from the edges that fire pulses.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+   * - Supply
+     - 1.7 to 1.9 V
+   * - Temperature
+     - -20 to 85 C
+   * - Clock
+     - 100 MHz sine through 50 ohm (0.3 V source amplitude in every testbench)
+   * - Load
+     - 50 ohm antenna port with 250 fF of pad capacitance
+
+The figures below are verified at three corners: ``tt_1v80_27c``,
+``ss_1v70_m20c`` (slow process at 1.7 V and -20 C, resistors and capacitors
+high) and ``ff_1v90_85c`` (fast process at 1.9 V and 85 C, resistors and
+capacitors low).
+
+Normal operation
+----------------
+
+A transmission is a burst. Raise ``tx_en`` and hold it high for as many
+clock periods as you want pulses. Firing starts on the third rising edge of
+``clk_in`` after the first sample that sees ``tx_en`` high, and from then
+every rising edge fires one pulse, 1 to 2 ns after the edge depending on
+the corner. When ``tx_en``
+falls, the second rising edge after the first sample that sees it low fires
+the last pulse. A burst in which ``tx_en`` is sampled high N times therefore
+holds N pulses. Because ``tx_en`` is asynchronous, its first and last samples
+can each move by one period.
+
+Set ``trim_in`` to the code of the part before the burst. The control logic
+takes a new code only while firing is off and only once two successive
+samples agree, so a code that changes as a burst starts is never captured
+torn. After a new code is taken, firing is held off for (figure pending)
+clock periods while the delay line's bias settles. A code that you present
+during a burst is therefore taken after the burst, and a burst that you start
+during the settling time begins late. The code moves the mean delay step,
+which sets the PSD peak. ``trim/codes.csv`` holds the code that the trim
+search chose at each verified corner, and the step plot below shows the mean
+step for every code.
+
+Special cases
+-------------
+
+A reset fires nothing, whenever it comes. Asserting ``rst_n`` turns firing
+off and returns the held code to 5 at once, with no clock running. Its
+release is synchronised to ``clk_sq``, and because a reset counts as a code
+change, firing can start (figure pending) clock periods after ``rst_n``
+rises with ``tx_en`` high.
+
+A reset that is asserted within about half a nanosecond after the edge that
+fires a pulse can cut that one pulse short, because the delay line's enable
+falls while the edge is still running down its four steps. Disabling with ``tx_en`` cannot do this, because the control logic turns
+firing off half a period away from the firing edges.
+
+At power-up the squarer needs time to settle before ``clk_sq`` is steady
+(the row "Supply ramp to a steady squared clock" below). Keep ``rst_n`` low
+or ``tx_en`` low until then.
+
+Figures
+-------
+
+The table is written by ``make datasheet`` from the last sign-off run. Min
+and Max are taken over the three corners and Typical is at ``tt_1v80_27c``.
+A mismatch row gives the lowest sample at each corner, and a sigma/mean row
+gives the statistic of its samples. The Netlist column says what was
+simulated. The extracted core is the squarer's schematic with ``pulse_core``
+extracted from its drawn layout (capacitance only). The schematic is the
+squarer's schematic, with the core's schematic and its estimated wire loads
+where the core is used. The model is ``betuwa_model`` with the RTL of
+``tx_control``, and the routed cells are ``tx_control`` after place and
+route.
+
+.. include:: datasheet_table.rst
+
+Supply power with ``tx_control`` included: (figure pending).
+Setup and hold slack of ``tx_control`` at its slow and fast corners: (figure pending).
+
+Plots
+-----
+
+``make plots`` draws the plots below from the last sign-off run into
+``doc/plots``. Each title names the run and the netlist.
+
+.. image:: plots/pulse_corners.png
+
+The output pulse at the three corners, one edge each, with time taken from
+the rising mid-level crossing of ``clk_in``. The pulse is later at the slow
+corner because the squarer and the delay line are slower there.
+
+.. image:: plots/step_trim.png
+
+The mean of the four delay steps for every trim code at the three corners,
+from the trim search on the extracted core. The circled point at each corner
+is the code that the search chose, which is the one nearest the 100 ps
+target.
+
+.. image:: plots/lf_rejection_spread.png
+
+The PSD at 1 GHz below the peak for every mismatch sample at the three
+corners, with the nominal value of each corner and the 12 dB limit.
+
+.. image:: plots/psd_mask.png
+
+The line spectrum of the model's output at ``tt_1v80_27c`` and 100 MHz PRF,
+as EIRP through a 0 dBi antenna, against the FCC indoor UWB emission mask
+(47 CFR 15.517(c)). A strictly periodic train puts its power in lines 100 MHz
+apart, each inside one 1 MHz measurement band, so the power of a line is the
+average power in that band. The plot prints the least margin to the mask.
+Note that the mask is 34 dB lower in the band from 0.96 to 1.61 GHz than
+between 3.1 and 10.6 GHz, so the 12 dB rejection row alone does not keep a
+pulse under the mask. If the plot shows lines above the mask, you must
+lower the PRF, attenuate or filter before the antenna.
+
+Budget against the measured spread
+----------------------------------
+
+``make budget`` prints the error budget of the four-tap sum through the
+output network, and when a sign-off run exists, a last table that sets its
+predictions against the measured spread:
+
+* the step sigma that the budget allows (4% of the step) against the sigma
+  over mean of each of the four steps from the ``delay`` bench,
+* the spread of the net lobe charge that the measured step sigmas predict,
+  alone and with the lobe weight sigma that the budget assumes (2% per lobe),
+  against the sigma and range of the net charge over the pulse bench's
+  mismatch samples,
+* the 1 GHz rejection from a fixed-seed Monte Carlo of the four-tap sum with
+  the measured step sigmas (its median and its lowest of 12) against the
+  nominal pulse and the lowest sample at each corner,
+* the budget's shift of the PSD peak at the slow and fast corners after trim
+  against the measured peaks relative to ``tt_1v80_27c``.
+
+Note that the budget's pulse carries no net charge at its nominal point,
+whereas the drawn core carries a few percent that differs between corners.
+The Monte Carlo therefore spreads a balanced pulse, and a corner whose
+nominal pulse is unbalanced starts from a lower rejection than the budget's
+median. The budget's peak shift is the bound after trim, with the step at
+the edge of its residual, and does not predict the sign of the shift.
+
+Model
+-----
+
+``model/betuwa_model.sv`` is a real-number SystemVerilog model of the whole
+generator with the same ports, for the sensor chip's simulations. ``out`` is
+a ``real`` that carries the pad voltage into the 50 ohm load and the pad
+capacitance (parameters ``LOAD_OHM`` and ``PAD_FF``), and ``vdd`` and
+``vss`` are carried for pin compatibility only. The model contains the RTL
+of ``tx_control``, so its firing, trim and reset behaviour follows the
+control logic that is built into the part. Compile it with ``rtl/tx_control.sv``, for example
+with Icarus Verilog::
+
+   iverilog -g2012 -o sim model/betuwa_model.sv rtl/tx_control.sv your_top.sv
+   vvp sim +betuwa_params=model/params/ss_1v70_m20c.params
+
+Each corner has a parameter file in ``model/params``, generated from the
+extracted core: the squarer delay, the delay to the first lobe and the four
+steps for every trim code, the former edge, the four lobe currents and the
+output network. Select one with ``+betuwa_params=FILE``, which overrides the ``PARAMS``
+parameter. A run at one corner stands for that corner only, so run your
+checks once for each file.
+
+The model warns and counts every firing that a clock edge did not cause,
+every lobe that falls in the second half period, every firing with an
+unknown enable or trim code, and every pulse that a reset cuts short. It
+draws a cut pulse whole, so your testbench must treat a cut firing as a
+failed pulse. ``tclsh model/run_model.tcl -params FILE -record RAW -code N``
+writes the model's output as a record that the project's pulse measurement
+reads.
+
+The model's PSD peak agrees with the extracted core within (figure pending)
+at ``tt_1v80_27c``. The control testbench around the model reports
+(figure pending) failed checks, and the reset test in Icarus reports
+(figure pending) unknown outputs.
+
+What is not verified
+--------------------
+
+* Only the three corners are signed off. ``doc/crossings.rst`` holds the
+  process, supply and temperature crossings, and its misses are listed in
+  ``signoff/pending``.
+* The trim codes lie further apart than the plan allows, so a trimmed part
+  can lie up to half an interval from 100 ps (the step plot, and
+  ``trim_residual`` in ``signoff/pending``).
+* Mismatch is sampled 12 times per corner for the pulse and 30 times at
+  ``tt_1v80_27c`` for the delay steps. Rare parts beyond these samples are
+  not covered.
+* The extraction holds capacitance only, and the squarer is simulated from
+  its schematic.
+* The emission mask is checked on the model at ``tt_1v80_27c`` only, for the
+  average limit. The peak limit, the other corners and a real antenna's gain
+  are not checked.
+* The enable and trim capture on transistors, and the supply power with
+  ``tx_control`` included, are open until the control logic is through the
+  flow (``signoff/pending``).
+* Clock amplitude, jitter and supply noise other than the testbench values
+  are not simulated.
