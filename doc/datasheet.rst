@@ -62,7 +62,7 @@ Operating conditions
    * - Load
      - 50 ohm antenna port with 250 fF of pad capacitance
 
-The figures below are verified at three corners: ``tt_1v80_27c``,
+The figures below come from the sign-off run at three corners: ``tt_1v80_27c``,
 ``ss_1v70_m20c`` (slow process at 1.7 V and -20 C, resistors and capacitors
 high) and ``ff_1v90_85c`` (fast process at 1.9 V and 85 C, resistors and
 capacitors low).
@@ -83,8 +83,11 @@ can each move by one period.
 Set ``trim_in`` to the code of the part before the burst. The control logic
 takes a new code only while firing is off and only once two successive
 samples agree, so a code that changes as a burst starts is never captured
-torn. After a new code is taken, firing is held off for (figure pending)
-clock periods while the delay line's bias settles. A code that you present
+torn. After a new code is taken, firing is held off while the delay line's bias
+settles: the first pulse comes at least two ``clk_sq`` edges and about 4 ns
+later, 23 ns after the code moves, against 10.5 ns that the bias needs to
+bring the step within 1% for the largest change (0 to 7), at
+``tt_1v80_27c`` and at ``ss_1v70_m20c`` alike. A code that you present
 during a burst is therefore taken after the burst, and a burst that you start
 during the settling time begins late. The code moves the mean delay step,
 which sets the PSD peak. ``trim/codes.csv`` holds the code that the trim
@@ -96,14 +99,18 @@ Special cases
 
 A reset fires nothing, whenever it comes. Asserting ``rst_n`` turns firing
 off and returns the held code to 5 at once, with no clock running. Its
-release is synchronised to ``clk_sq``, and because a reset counts as a code
-change, firing can start (figure pending) clock periods after ``rst_n``
-rises with ``tx_en`` high.
+release is synchronised to ``clk_sq``, and with ``tx_en`` already high the
+first pulse comes on the fifth or sixth rising edge of ``clk_in`` after
+``rst_n`` rises, depending on its phase, or later if ``trim_in`` asks for
+another code than 5. A burst starts
+only once the requested code is held, so the code that you set with
+``tx_en`` is the one that fires.
 
 A reset that is asserted within about half a nanosecond after the edge that
 fires a pulse can cut that one pulse short, because the delay line's enable
-falls while the edge is still running down its four steps. Disabling with ``tx_en`` cannot do this, because the control logic turns
-firing off half a period away from the firing edges.
+falls while the edge is still running down its four steps. Disabling with
+``tx_en`` cannot do this, because the control logic turns firing off half a
+period away from the firing edges.
 
 At power-up the squarer needs time to settle before ``clk_sq`` is steady
 (the row "Supply ramp to a steady squared clock" below). Keep ``rst_n`` low
@@ -125,8 +132,12 @@ route.
 
 .. include:: datasheet_table.rst
 
-Supply power with ``tx_control`` included: (figure pending).
-Setup and hold slack of ``tx_control`` at its slow and fast corners: (figure pending).
+Both power rows at ``tt_1v80_27c`` simulate the routed ``tx_control``
+clocked by ``clk_sq`` together with the squarer and the core. The routed
+``tx_control`` has 50 kit cells on sky130hd, and its worst setup or hold
+slack with a 5% derate is 0.447 ns at the slow corner (``ss_100C_1v60``) and
+0.148 ns at the fast corner (``ff_n40C_1v95``), with no routing violation
+(``control_flow``, routed cells).
 
 Plots
 -----
@@ -220,10 +231,15 @@ failed pulse. ``tclsh model/run_model.tcl -params FILE -record RAW -code N``
 writes the model's output as a record that the project's pulse measurement
 reads.
 
-The model's PSD peak agrees with the extracted core within (figure pending)
-at ``tt_1v80_27c``. The control testbench around the model reports
-(figure pending) failed checks, and the reset test in Icarus reports
-(figure pending) unknown outputs.
+At ``tt_1v80_27c`` and code 5 the model peaks at 4.186 GHz against
+4.190 GHz on the extracted core (0.11%), with 32.1 dB of 1 GHz rejection
+against 31.7 dB and 180 mV against 177 mV (``model`` bench, ``make model``).
+At the other corners the model's peak is 2.1% low (``ss_1v70_m20c``) and
+0.5% high (``ff_1v90_85c``). The squarer delay in each parameter file is
+taken at the sixth clock edge after the bench starts, while the input
+coupling still settles, and a settled part fires up to about 0.3 ns
+earlier. This moves the pulse in time only. The control testbench around the model and the reset test
+in Icarus report no failed check and no unknown output (``control``).
 
 What is not verified
 --------------------
@@ -242,8 +258,8 @@ What is not verified
 * The emission mask is checked on the model at ``tt_1v80_27c`` only, for the
   average limit. The peak limit, the other corners and a real antenna's gain
   are not checked.
-* The enable and trim capture on transistors, and the supply power with
-  ``tx_control`` included, are open until the control logic is through the
-  flow (``signoff/pending``).
+* The routed ``tx_control`` runs on the transistors at ``tt_1v80_27c`` only
+  (the ``enable`` bench and both power rows). At the other corners and in the
+  mismatch samples the control pins are held static.
 * Clock amplitude, jitter and supply noise other than the testbench values
   are not simulated.

@@ -302,6 +302,18 @@ Start-up bench with its enable unconnected
    now on ``fire_n``, tied to the supply, so the core is held off as a part
    is at power-up.
 
+Time step of the pulse bench
+   With the routed ``tx_control`` in the typical run, the ``pulse`` bench's
+   ``tran 1p`` line, which caps ngspice's step at 1 ps over the whole run,
+   took over 20 minutes of CPU per run with three runs sharing the machine.
+   On the static generator at tt_1v80_27c (the same deck at 1, 5 and 10 ps,
+   scratch runs) the 5 ps cap moved the peak from 4.182 to 4.180 GHz, the
+   1 GHz rejection from 31.40 to 31.66 dB, the amplitude from 177.0 to
+   176.8 mV, the width by 0.04% and the power by 0.01%, in 27 s of CPU
+   against 116 s. The 10 ps cap moved the peak by 0.2% and the amplitude by
+   0.9%. The bench now runs with a 5 ps cap, which ngspice refines at every
+   edge.
+
 Model
 -----
 
@@ -338,6 +350,18 @@ Code held at reset against a new request
    code and its enable together would do the same. ``tx_control`` now starts
    a burst only when the request is held and settled, and the model at
    ss_1v70_m20c code 6 peaks at 4.23 GHz against 4.32 GHz.
+
+Squarer delay while the input coupling settles
+   The ``pulse`` bench measures the squarer's delay, from the rising
+   mid-level crossing of ``clk_in`` to the fall of ``sq``, at the edge two
+   periods before its stop. At tt_1v80_27c it reads 749 ps at 57.5 ns on
+   the static generator and 485 ps at 97.5 ns in the typical run with
+   ``tx_control``, whose record starts four periods later. The MIM coupling
+   into the self-biased inverter starts from the operating point with the sine
+   at its crest and is still settling, so the delay drifts for tens of
+   nanoseconds. The pulse shape, and so every judged figure, does not move
+   with it. The model takes its ``squarer_ps`` from the static run, so its
+   pulses come up to about 0.3 ns later than on a settled part.
 
 Control logic
 -------------
