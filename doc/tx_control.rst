@@ -55,9 +55,9 @@ Ports
      - trim code after reset, the code that the trim search picks at
        ``tt_1v80_27c`` (``trim/codes.csv``)
    * - ``HOLD_PERIODS``
-     - 3
+     - 1
      - ``clk_sq`` edges for which firing stays off after a change of the held
-       code or a reset
+       code or a reset, beyond the edge that takes the code
 
 Rules
 -----
@@ -69,9 +69,10 @@ Rules
      - Rule
    * - ``fire_n``
      - A flop on the rising edge of ``clk_sq``, so it changes while ``sq`` is
-       high and c1 low. It goes low one edge after the synchronised enable is
-       high, the hold count is zero and no code update is taken, and high one
-       edge after the synchronised enable falls.
+       high and c1 low. It goes low on an edge where the synchronised enable is
+       high, the hold count is zero and the requested code is the held one,
+       agreeing over two samples, and high on the edge after the synchronised
+       enable falls. Once firing, a new request waits for the burst to end.
    * - ``rst_n``
      - Asserted, it clears a two-flop reset synchroniser at once, whose output
        sets ``fire_n`` high and the trim to ``RESET_CODE`` asynchronously. Its
@@ -104,8 +105,9 @@ The bias of the delay line settles over several nanoseconds after the trim
 code moves. The ``enable`` bench measures the time from a change between codes
 0 and 7, the largest, until the step is within 1% of its final value, and the
 ``trim_settle`` row holds it below the time that ``tx_control`` keeps firing
-off after an update. With ``HOLD_PERIODS`` at 3, the first pulse after an
-update comes at least 4 periods and 4 ns later, 44 ns in all.
+off after an update. With ``HOLD_PERIODS`` at 1, the first pulse after an
+update comes at least two ``clk_sq`` edges and about 4 ns later, 23 ns in
+all, against 10.5 ns measured at ``tt_1v80_27c`` and at ``ss_1v70_m20c``.
 
 Timing
 ------
