@@ -414,6 +414,19 @@ Half-length starving devices in the drawn half cell
    copy); Magic reports 160 poly.4 spacings at the narrowed gates, which the
    fault's own run does not judge.
 
+Half-length starving devices hardly move the step
+   The plan expected the half-length starving devices to shrink the step and
+   move the model's peak out of 3.5 to 4.8 GHz. On the patched extracted core
+   (``signoff run --only faults``, model bench at tt_1v80_27c) the step at
+   code 5 moved from 99.5 to 97.9 ps and the model peaked at 4.24 GHz, inside
+   the ``model_peak`` row. At code 0 the steps grew instead (158 to 170 ps
+   mean) and at code 7 they shrank (62.9 to 59.1 ps). The 0.25 um device's
+   higher threshold, against the 0.5 um bias diode, takes back most of its
+   doubled W/L, and the step has a fixed part that the current does not set
+   (Steps of the trim law, above). The fault is therefore judged by
+   ``model_params``, which the stale committed parameters fail by up to 8%
+   (step 4 at code 0); ``model_peak`` stays as a row on the model's own peak.
+
 Against the budget
 ------------------
 

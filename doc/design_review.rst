@@ -202,7 +202,7 @@ are those of the second delay line, which findings 12 and 13 led to.
        fault changes schematic and layout alike.
      - ``model/betuwa_model.sv`` (c1 = NOR(sq, fire_n), eight step sets per corner), the ``model``
        bench (``model_agreement``, ``model_peak``, ``model_params``), and the planted fault
-       ``tests/faults/model_short_starving.patch`` (``model_peak``).
+       ``tests/faults/model_short_starving.patch`` (``model_params``).
    * - 18
      - With the NAND enable a reset is unknown at power-up or fires a pulse.
      - extra pulse
