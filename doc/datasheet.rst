@@ -172,8 +172,13 @@ apart, each inside one 1 MHz measurement band, so the power of a line is the
 average power in that band. The plot prints the least margin to the mask.
 Note that the mask is 34 dB lower in the band from 0.96 to 1.61 GHz than
 between 3.1 and 10.6 GHz, so the 12 dB rejection row alone does not keep a
-pulse under the mask. If the plot shows lines above the mask, you must
-lower the PRF, attenuate or filter before the antenna.
+pulse under the mask. In the run of 2026-12-24 the model's lines at code 5
+rise above the mask by up to 16.7 dB in the band from 0.96 to 1.61 GHz
+(-58.6 dBm against -75.3 dBm at 1.6 GHz), and the lines near the peak reach
+the -41.3 dBm limit. At 100 MHz PRF into a 0 dBi antenna you must therefore
+lower the PRF or the pulse energy, dither the pulse positions, or filter
+before the antenna, and check the emission with your own antenna and its
+gain.
 
 Budget against the measured spread
 ----------------------------------
@@ -256,7 +261,7 @@ What is not verified
 * The extraction holds capacitance only, and the squarer is simulated from
   its schematic.
 * The emission mask is checked on the model at ``tt_1v80_27c`` only, for the
-  average limit. The peak limit, the other corners and a real antenna's gain
+  average limit, and the pulse train at 100 MHz PRF does not meet it (Plots). The peak limit, the other corners and a real antenna's gain
   are not checked.
 * The routed ``tx_control`` runs on the transistors at ``tt_1v80_27c`` only
   (the ``enable`` bench and both power rows). At the other corners and in the

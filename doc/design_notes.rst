@@ -466,7 +466,13 @@ One ``trim`` run (every code at one corner, each to one period past the third
 rising edge) took 513 to 548 s of wall time on the extracted core in the same
 run.
 
-The full ``signoff run signoff/betuwa.toml -j 5`` (12 mismatch samples at
+``bash .ci/run`` on a clean clone (commit 09da09a, eight cores, nothing else
+running but one idle session) took 25.3 minutes of wall time and 110 minutes of
+CPU. It includes the flow for ``tx_control`` (about a minute), the model and
+enable benches, the typical runs with the routed logic at a 5 ps step limit,
+and the three planted faults of ``signoff/betuwa.toml`` (294 s).
+
+Before the control logic and the 5 ps step limit, the full ``signoff run signoff/betuwa.toml -j 5`` (12 mismatch samples at
 three corners, 30 delay samples, the trim search at three corners and the
 planted fault) took 41 minutes of wall time and 174 minutes of CPU, with a
 three-job ``make contributions`` sharing the machine.
