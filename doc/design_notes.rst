@@ -466,8 +466,8 @@ One ``trim`` run (every code at one corner, each to one period past the third
 rising edge) took 513 to 548 s of wall time on the extracted core in the same
 run.
 
-``bash .ci/run`` on a clean clone (commit 09da09a, eight cores, nothing else
-running but one idle session) took 25.3 minutes of wall time and 110 minutes of
+``bash .ci/run`` on a clean clone (commit 09da09a, eight cores, no other
+load) took 25.3 minutes of wall time and 110 minutes of
 CPU. It includes the flow for ``tx_control`` (about a minute), the model and
 enable benches, the typical runs with the routed logic at a 5 ps step limit,
 and the three planted faults of ``signoff/betuwa.toml`` (294 s).
