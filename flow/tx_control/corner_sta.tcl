@@ -1,6 +1,6 @@
 # Timing of the routed tx_control at one corner
 
-# The flow times both corners in one session and keeps only the worse
+# The flow loads both corners in one OpenROAD run and keeps only the worse
 # figure, so each corner is loaded here on its own.
 foreach name {CORNER LIB_FILE RESULTS_DIR SDC REPORT} {
     set $name $::env($name)
