@@ -1,33 +1,8 @@
 # Enable bench
 
 set root [file normalize [file join [file dirname [info script]] ..]]
-
-proc fail {message} {
-    puts stderr "enable: $message"
-    exit 1
-}
-
-proc read_file {path} {
-    if {[catch {open $path} handle]} { fail "cannot read $path" }
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc write_file {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
-
-proc run_deck {path log_path} {
-    set status [catch {exec ngspice -b $path 2>@1} log]
-    write_file $log_path $log
-    if {$status} { fail "ngspice failed on [file tail $path] (log in $log_path)" }
-    set errors [lsearch -all -inline -regexp [split $log \n] {^Error|failed}]
-    if {[llength $errors] > 0} { fail "ngspice: \"[lindex $errors 0]\" (log in $log_path)" }
-    return $log
-}
+set bench enable
+source [file join $root benches common.tcl]
 
 # Piecewise-linear source from a list of times and levels, 100 ps edges
 proc pwl {changes} {

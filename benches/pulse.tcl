@@ -5,20 +5,10 @@
 # and static keeps the control pins static in the typical run too.
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+set bench pulse
+source [file join $root benches common.tcl]
 source [file join $root measure pulse.tcl]
 source [file join $root benches trim_code.tcl]
-
-proc fail {message} {
-    puts stderr "pulse: $message"
-    exit 1
-}
-
-proc read_file {path} {
-    if {[catch {open $path} handle]} { fail "cannot read $path" }
-    set text [read $handle]
-    close $handle
-    return $text
-}
 
 # settings from signoff
 foreach name {SIGNOFF_CORNER SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {

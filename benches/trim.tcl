@@ -1,25 +1,9 @@
 # Trim search bench
 
 set root [file normalize [file join [file dirname [info script]] ..]]
+set bench trim
+source [file join $root benches common.tcl]
 source [file join $root measure pulse.tcl]
-
-proc fail {message} {
-    puts stderr "trim: $message"
-    exit 1
-}
-
-proc read_file {path} {
-    if {[catch {open $path} handle]} { fail "cannot read $path" }
-    set text [read $handle]
-    close $handle
-    return $text
-}
-
-proc write_file {path text} {
-    set handle [open $path w]
-    puts -nonewline $handle $text
-    close $handle
-}
 
 # Check the settings from signoff
 foreach name {SIGNOFF_CORNER SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_DIR SIGNOFF_VDD} {
