@@ -10,7 +10,7 @@ CORE_PARTS := delay_line former_nand former_nor combiner
 
 XSCHEM_NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all tools netlists layout budget sim check test signoff clean former trim crossings contributions layout_png control model plots datasheet
+.PHONY: all tools netlists layout budget sim check test signoff clean former trim crossings drift contributions layout_png control model plots datasheet
 
 all: netlists layout control
 
@@ -117,6 +117,10 @@ trim: netlists layout
 # Run each block's shortest bench at the crossings and rewrite doc/crossings.rst
 crossings: netlists layout
 	tclsh scripts/crossings.tcl $(JOBS)
+
+# Tabulate the mean step over supply and temperature at each corner's process and code
+drift: netlists layout
+	tclsh scripts/drift.tcl $(JOBS)
 
 # Rank the delay-line devices by their share of the step mismatch
 contributions: netlists

@@ -272,6 +272,68 @@ Steps of the trim law
    for the fixed part, close it; until then the case is listed in
    ``signoff/pending`` as ``trim_residual``.
 
+Step drift
+----------
+
+Drift of the second design
+   ``make drift`` runs the ``drift`` bench on the extracted core over the
+   supply and temperature grid at each corner's process and trim code, and
+   splits each change of the mean step from its 1.8 V and 27 C value into
+   three shares. The current share is the change of the second cell's mean
+   ramp slope, which carries the reference current and the charge that x
+   shares with m when the switch turns on. The swing share is the change of
+   the swing of x down to where the cell's output crosses mid-rail, and the
+   fixed share is the change of the delay before x starts to fall. The
+   table below comes from ``make drift JOBS=8`` on the extracted core of the
+   design of commit fc2af1f (the 6 kohm reference, before any change for
+   the operating range).
+
+   ============  ====  ======  ====  =====  ======  =========  =====  =======  =====  =====
+   Corner        Code  Supply  Temp  Step   Change  Reference  Swing  Current  Swing  Fixed
+                       V       C     ps     %       uA         mV     %        %      %
+   ============  ====  ======  ====  =====  ======  =========  =====  =======  =====  =====
+   tt_1v80_27c   5     1.7     -20   119.4  +20.0   128.6      1322   +16.6    +0.5   +3.4
+   tt_1v80_27c   5     1.7     27    111.1  +11.7   128.8      1277   +11.5    -2.7   +2.9
+   tt_1v80_27c   5     1.7     85    102.8  +3.4    127.8      1228   +6.5     -6.1   +2.5
+   tt_1v80_27c   5     1.8     -20   105.8  +6.4    141.9      1357   +3.6     +2.9   +0.4
+   tt_1v80_27c   5     1.8     27    99.5   +0.0    141.7      1315   +0.0     +0.0   +0.0
+   tt_1v80_27c   5     1.8     85    93.1   -6.4    140.3      1270   -3.5     -3.2   -0.2
+   tt_1v80_27c   5     1.9     -20   94.8   -4.7    155.3      1392   -7.5     +5.4   -2.1
+   tt_1v80_27c   5     1.9     27    90.0   -9.5    154.7      1354   -10.0    +2.7   -2.3
+   tt_1v80_27c   5     1.9     85    85.1   -14.5   152.8      1312   -12.4    -0.2   -2.4
+   ss_1v70_m20c  6     1.7     -20   101.2  +15.1   104.1      1503   +13.3    -1.1   +3.3
+   ss_1v70_m20c  6     1.7     27    98.2   +11.7   103.6      1466   +11.9    -3.2   +2.9
+   ss_1v70_m20c  6     1.7     85    95.1   +8.1    102.2      1418   +11.0    -5.9   +2.6
+   ss_1v70_m20c  6     1.8     -20   89.9   +2.2    115.5      1559   +0.3     +2.1   +0.2
+   ss_1v70_m20c  6     1.8     27    87.9   +0.0    114.6      1522   +0.0     +0.0   +0.0
+   ss_1v70_m20c  6     1.8     85    85.9   -2.3    112.8      1475   +0.1     -2.7   -0.2
+   ss_1v70_m20c  6     1.9     -20   81.0   -7.9    126.9      1612   -10.5    +5.2   -2.2
+   ss_1v70_m20c  6     1.9     27    79.8   -9.3    125.7      1575   -10.0    +3.1   -2.3
+   ss_1v70_m20c  6     1.9     85    78.5   -10.7   123.4      1530   -9.1     +0.5   -2.4
+   ff_1v90_85c   1     1.7     -20   156.4  +26.2   160.9      1108   +22.7    +0.7   +3.2
+   ff_1v90_85c   1     1.7     27    138.7  +11.9   161.8      1066   +12.2    -2.9   +2.7
+   ff_1v90_85c   1     1.7     85    122.1  -1.5    161.3      1024   +2.5     -6.5   +2.5
+   ff_1v90_85c   1     1.8     -20   137.5  +10.9   176.6      1137   +7.8     +3.2   +0.2
+   ff_1v90_85c   1     1.8     27    124.0  +0.0    177.1      1100   +0.0     +0.0   +0.0
+   ff_1v90_85c   1     1.8     85    111.1  -10.4   176.2      1062   -7.3     -3.2   -0.0
+   ff_1v90_85c   1     1.9     -20   122.9  -0.9    192.3      1168   -4.6     +5.9   -2.0
+   ff_1v90_85c   1     1.9     27    112.6  -9.2    192.5      1135   -10.3    +3.1   -2.1
+   ff_1v90_85c   1     1.9     85    102.4  -17.4   191.0      1102   -15.8    +0.1   -2.1
+   ============  ====  ======  ====  =====  ======  =========  =====  =======  =====  =====
+
+   The mean step spans 34.5% of its nominal value at tt_1v80_27c, 25.8% at
+   ss_1v70_m20c and 43.6% at ff_1v90_85c, against the 8% budget. The
+   reference current, (vdd - Vgs) / R, rises by about 9% for each 0.1 V of
+   supply and barely moves with temperature, and the current share follows
+   it over supply. Over temperature the step falls by 10 to 20% at one
+   supply although the reference current holds, so the cell itself speeds up
+   when hot. A scratch run with an ideal 141 uA current in place of the
+   resistor (schematic, code 5) confirmed it: the step still falls by 6 to
+   7% for each 0.1 V and by 13 to 14% from -20 to 85 C at all three
+   processes. Most of the swing of x is charge shared into m, whose
+   capacitance is mostly the starving device's channel while it sits in
+   triode, so the starving current sets only about 40% of the step.
+
 Crossings
 ---------
 
