@@ -13,7 +13,7 @@ set corner $env(SIGNOFF_CORNER)
 set vdd $env(SIGNOFF_VDD)
 set folder $env(SIGNOFF_DIR)
 set codes {0 1 2 3 4 5 6 7}
-set target_ps 100.0
+set target_ghz 4.1
 
 # Look up the committed code of this corner
 # A corner missing from the table still gets its search, so that make trim can
@@ -59,7 +59,7 @@ foreach code $codes {
 * code $code
 alterparam trim_code=$code
 reset
-tran 1p $stop $record_from
+tran 5p $stop $record_from
 "
     set names {}
     foreach {tap direction} $taps {
@@ -163,14 +163,31 @@ foreach code $codes {
     foreach message [dict get $pulse errors] { puts "code $code misfire: $message" }
 }
 
-# Choose the code whose mean step is nearest the target, the lower code on a tie
+# Choose the code whose peak is nearest 4.1 GHz, the geometric centre of the PSD window
+# A code that fires no pulse has no peak and is never chosen.
 set chosen ""
 foreach code $codes {
-    set distance [expr {abs([dict get $results $code mean] - $target_ps)}]
+    set pulse [dict get $results $code pulse]
+    if {[dict get $pulse pulses_per_edge] < 1} { continue }
+    set distance [expr {abs(log([dict get $pulse peak_ghz_min] / $target_ghz))}]
     if {$chosen eq "" || $distance < $best} {
         set chosen $code
         set best $distance
     }
+}
+if {$chosen eq ""} { fail "no code fires a pulse" }
+
+# Measure the law between neighbouring codes
+# Each interval is the step change from one code to the next over the shorter of
+# the two steps. A code whose step is not shorter than the one below it is a reversal.
+set largest 0.0
+set reversals 0
+foreach lower [lrange $codes 0 end-1] higher [lrange $codes 1 end] {
+    set long [dict get $results $lower mean]
+    set short [dict get $results $higher mean]
+    if {$short >= $long} { incr reversals }
+    set interval [expr {abs($long - $short) / min($long, $short) * 100}]
+    set largest [expr {max($largest, $interval)}]
 }
 
 # Print the figures
@@ -183,6 +200,8 @@ foreach code $codes {
     }
 }
 puts "code = $chosen"
+puts [format "largest_interval_pct = %.2f" $largest]
+puts "reversals = $reversals"
 if {$committed eq ""} {
     puts "trim/codes.csv has no code for $corner, so code_error is not printed"
 } else {
