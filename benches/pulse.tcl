@@ -155,4 +155,5 @@ if {[dict get $result pulses_per_edge] >= 1} {
     }
 }
 puts "power_mw = $power"
+puts [format "energy_pj = %.4f" [expr {$power * 1e-3 * $period * 1e12}]]
 puts "squarer_ps = $squarer_ps"
