@@ -65,8 +65,9 @@ tools:
 	@command -v gnuplot >/dev/null && echo 'package require csv' | tclsh >/dev/null 2>&1 || { \
 	  apt-get update -qq && DEBIAN_FRONTEND=noninteractive apt-get install -y -qq gnuplot-nox tcllib; }
 
-# Sign-off run that the budget, the plots and the datasheet table read
+# Sign-off runs that the budget, the plots and the datasheet tables read
 SIGNOFF_RUN ?= $(BUILD)/signoff/betuwa
+CROSSINGS_RUN ?= $(BUILD)/signoff/crossings
 
 budget:
 	tclsh budget/budget.tcl $(SIGNOFF_RUN)
@@ -75,9 +76,11 @@ budget:
 plots: tools
 	tclsh scripts/plot_datasheet.tcl $(SIGNOFF_RUN)
 
-# Write the datasheet's figure table and its plots
+# Write the datasheet's figure, emission and power tables and its plots
 datasheet: plots
 	tclsh scripts/datasheet_table.tcl $(SIGNOFF_RUN)
+	tclsh scripts/emission_table.tcl $(SIGNOFF_RUN)
+	tclsh scripts/power_table.tcl $(SIGNOFF_RUN) $(CROSSINGS_RUN)
 
 # Run the generator at typical, print its figures and plot its pulse.
 SIM_RECORD := $(BUILD)/signoff/betuwa.sim.pulse/spec/pulse/tt_1v80_27c/record.raw

@@ -139,6 +139,99 @@ slack with a 5% derate is 0.447 ns at the slow corner (``ss_100C_1v60``) and
 0.148 ns at the fast corner (``ff_n40C_1v95``), with no routing violation
 (``control_flow``, routed cells).
 
+Supply power and energy
+-----------------------
+
+The supply power at 100 MHz PRF is the energy per pulse times 100 MHz. The
+table below is written by ``make datasheet`` from the nominal ``pulse`` runs
+of the sign-off corners and of the seven crossings in
+``signoff/crossings.toml``, each with the trim code of its process. Only the
+typical run of the sign-off corners carries the routed ``tx_control``
+clocked by ``clk_sq``. Every other run holds the control pins static without
+the control logic, so its energy leaves out the share of ``tx_control``.
+
+.. include:: power_table.rst
+
+A large share of the supply current flows whether or not the part fires,
+through the delay line's bias reference and the combiner's mid-rail divider,
+so disabling with ``tx_en`` saves only part of the power. The energy rises
+with the supply and with the fast process, and the highest lines are those
+of the fast process at 1.9 V.
+
+Emission
+--------
+
+An indoor UWB device is held to the limits of 47 CFR 15.517, as EIRP:
+
+.. list-table:: Limits of 47 CFR 15.517 that the emission measurement judges
+   :header-rows: 1
+
+   * - Limit
+     - Band
+     - Bandwidth
+     - EIRP (dBm)
+   * - 15.517(c), average
+     - 0.96 to 1.61 GHz
+     - 1 MHz
+     - -75.3
+   * - 15.517(c), average
+     - 1.61 to 1.99 GHz
+     - 1 MHz
+     - -53.3
+   * - 15.517(c), average
+     - 1.99 to 3.1 GHz
+     - 1 MHz
+     - -51.3
+   * - 15.517(c), average
+     - 3.1 to 10.6 GHz
+     - 1 MHz
+     - -41.3
+   * - 15.517(c), average
+     - above 10.6 GHz
+     - 1 MHz
+     - -51.3
+   * - 15.517(d), GPS bands
+     - 1164 to 1240 MHz and 1559 to 1610 MHz
+     - 1 kHz
+     - -85.3
+   * - 15.517(e), peak
+     - centred on the strongest emission
+     - 50 MHz
+     - 0
+
+Below 0.96 GHz the general limits of 15.209 apply, which are not judged
+here. While ``tx_en`` is high the part sends a strictly periodic train, so
+its power lies in lines 100 MHz apart. A line falls whole into any of the
+bandwidths above, so its power, ``2 |PRF V(f_k)|^2 / 50 ohm`` with V the
+spectrum of one period, is its level against every limit. The 1.2 and 1.6 GHz lines
+fall into the two GPS bands and are held to the 1 kHz limit, and a 50 MHz
+band centred on the strongest line holds that line alone. A line on a band
+edge (3.1 and 10.6 GHz) is held to the lower of the two limits, because its
+1 MHz band reaches into both.
+
+``measure/emission.tcl`` reads a pulse record, takes the last whole period
+after a rising crossing of ``clk_in``, computes every line up to 12 GHz
+through a 0 dBi antenna and prints the least margin to each limit, with the
+frequency and level of its line. You can run it on any record that holds
+``clk_in`` and ``out``, in the ASCII or the binary raw format of ngspice::
+
+   tclsh measure/emission.tcl build/signoff/betuwa/spec/pulse/tt_1v80_27c/record.raw
+
+The table below is written by ``make datasheet`` from the nominal pulse
+records of the sign-off corners, on the extracted core. A negative margin is
+an excess over the limit.
+
+.. include:: emission_table.rst
+
+A strictly periodic train at 100 MHz does not meet the GPS-band limit, and
+its lines between 0.96 and 1.61 GHz exceed the 1 MHz limit there too. The
+limit in that band is 34 dB lower than between 3.1 and 10.6 GHz, so the
+12 dB rejection row alone does not keep a pulse under it. Random pulse
+polarity, which is later work, is what spreads these lines into a continuous
+spectrum. Until then, at 100 MHz PRF into a 0 dBi antenna you must lower the
+PRF or the pulse energy, dither the pulse positions, or filter before the
+antenna, and check the emission with your own antenna and its gain.
+
 Plots
 -----
 
@@ -166,19 +259,11 @@ corners, with the nominal value of each corner and the 12 dB limit.
 .. image:: plots/psd_mask.png
 
 The line spectrum of the model's output at ``tt_1v80_27c`` and 100 MHz PRF,
-as EIRP through a 0 dBi antenna, against the FCC indoor UWB emission mask
-(47 CFR 15.517(c)). A strictly periodic train puts its power in lines 100 MHz
-apart, each inside one 1 MHz measurement band, so the power of a line is the
-average power in that band. The plot prints the least margin to the mask.
-Note that the mask is 34 dB lower in the band from 0.96 to 1.61 GHz than
-between 3.1 and 10.6 GHz, so the 12 dB rejection row alone does not keep a
-pulse under the mask. In the run of 2026-12-24 the model's lines at code 5
-rise above the mask by up to 16.7 dB in the band from 0.96 to 1.61 GHz
-(-58.6 dBm against -75.3 dBm at 1.6 GHz), and the lines near the peak reach
-the -41.3 dBm limit. At 100 MHz PRF into a 0 dBi antenna you must therefore
-lower the PRF or the pulse energy, dither the pulse positions, or filter
-before the antenna, and check the emission with your own antenna and its
-gain.
+as EIRP through a 0 dBi antenna, against the 1 MHz average limits of
+47 CFR 15.517(c), from the same measurement as the emission table. The plot
+prints the model's least margin to those limits. The GPS-band and peak
+limits are not drawn, and the emission table gives their margins on the
+extracted core.
 
 Budget against the measured spread
 ----------------------------------
@@ -260,11 +345,14 @@ What is not verified
   not covered.
 * The extraction holds capacitance only, and the squarer is simulated from
   its schematic.
-* The emission mask is checked on the model at ``tt_1v80_27c`` only, for the
-  average limit, and the pulse train at 100 MHz PRF does not meet it (Plots). The peak limit, the other corners and a real antenna's gain
-  are not checked.
+* The emission is measured on the nominal pulse of the three sign-off
+  corners only, for the strictly periodic train, and that train does not
+  meet the GPS-band limit or the 1 MHz limit below 1.61 GHz (Emission). The
+  crossings, the mismatch samples, random polarity and a real antenna's gain
+  are not checked, and the general limits below 0.96 GHz are not judged.
 * The routed ``tx_control`` runs on the transistors at ``tt_1v80_27c`` only
-  (the ``enable`` bench and both power rows). At the other corners and in the
-  mismatch samples the control pins are held static.
+  (the ``enable`` bench and both power rows). At the other corners, at the
+  crossings and in the mismatch samples the control pins are held static, so
+  their energy leaves out the control logic.
 * Clock amplitude, jitter and supply noise other than the testbench values
   are not simulated.

@@ -139,69 +139,31 @@ if {[catch {exec tclsh $runner -params $params -record $model_record -code $code
     regsub {\nchild process exited abnormally$} [string trim $log] {} log
     fail "model run failed: [lindex [split $log \n] end]"
 }
-if {[catch {::run_data::record $model_record} record]} { fail $record }
 
 # take the line spectrum of the last whole period
-set times [dict get $record time]
-set signal [dict get $record signal]
-set end [lindex $times end]
-set edge ""
-foreach candidate [::run_data::rising_edges $record] {
-    if {$candidate + 10e-9 <= $end + 1e-13} { set edge $candidate }
-}
-if {$edge eq ""} { fail "$model_record has no whole period after a rising edge" }
-set period 10e-9
-set window {}
-set stamps {}
-foreach time $times value $signal {
-    if {$time >= $edge && $time < $edge + $period} {
-        lappend stamps $time
-        lappend window $value
-    }
-}
-if {[llength $window] < 1000} { fail "$model_record holds only [llength $window] points in one period" }
-set pi [expr {acos(-1.0)}]
-set step [expr {$period / [llength $window]}]
+if {[catch {::emission::spectrum $model_record} spectrum]} { fail $spectrum }
 set lines {}
-set worst ""
-
-# FCC indoor UWB emission mask, 47 CFR 15.517(c), average EIRP in dBm/MHz from each band's lower edge
-# Below 960 MHz the general limits of 15.209 apply, which are not drawn.
-set mask {0.96 -75.3 1.61 -53.3 1.99 -51.3 3.1 -41.3 10.6 -51.3 12.0 -51.3}
-
-# A strictly periodic train puts its power in lines 100 MHz apart, and each line
-# falls inside one 1 MHz measurement band. The line power 2 |PRF V(f_k)|^2 / 50 ohm
-# is then the average power in that MHz, and with a 0 dBi antenna its EIRP.
-for {set k 1} {$k <= 120} {incr k} {
-    set omega [expr {2 * $pi * $k / $period}]
-    set re 0.0
-    set im 0.0
-    foreach time $stamps value $window {
-        set phase [expr {$omega * ($time - $edge)}]
-        set re [expr {$re + $value * cos($phase)}]
-        set im [expr {$im - $value * sin($phase)}]
-    }
-    # the sum times the sample step is V(f_k)
-    set amplitude [expr {hypot($re, $im) * $step / $period}]
-    set power [expr {2 * $amplitude * $amplitude / 50.0}]
-    set dbm [expr {$power > 0 ? 10 * log10($power / 1e-3) : -200.0}]
-    set frequency [expr {$k * 0.1}]
-    lappend lines [format "%.2f %.3f" $frequency $dbm]
-    set limit ""
-    foreach {from level} [lrange $mask 0 end-2] {
-        if {$frequency >= $from} { set limit $level }
-    }
-    if {$limit ne "" && ($worst eq "" || $limit - $dbm < [lindex $worst 0])} {
-        set worst [list [expr {$limit - $dbm}] $frequency $dbm $limit]
-    }
+foreach line [dict get $spectrum lines] {
+    lassign $line frequency watts
+    lappend lines [format "%.2f %.3f" [expr {$frequency / 1e9}] [::emission::dbm $watts]]
 }
 set psd_file [file join $work psd_model.txt]
 write_file $psd_file [join $lines \n]\n
+
+# draw the average limits of 15.517(c) as steps up to 12 GHz
+# Below 960 MHz the general limits of 15.209 apply, which are not drawn.
 set mask_lines {}
-foreach {from level} $mask { lappend mask_lines "$from $level" }
+foreach {from level} $::emission::average {
+    lappend mask_lines "[expr {$from / 1e9}] $level"
+}
+lappend mask_lines "12.0 [lindex $::emission::average end]"
 set mask_file [file join $work fcc_indoor_mask.txt]
 write_file $mask_file [join $mask_lines \n]\n
-lassign $worst margin at level limit
+set worst [dict get $spectrum margins average]
+set margin [dict get $worst margin_db]
+set at [expr {[dict get $worst frequency] / 1e9}]
+set level [dict get $worst level_dbm]
+set limit [dict get $worst limit_dbm]
 set params_name [file tail $params]
 if {$margin < 0} {
     set verdict [format "exceeds the mask by up to %.1f dB (%.1f GHz)" [expr {-$margin}] $at]

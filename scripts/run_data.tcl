@@ -6,6 +6,7 @@ namespace eval ::run_data {
 }
 
 source [file join $::run_data::root measure pulse.tcl]
+source [file join $::run_data::root measure emission.tcl]
 
 proc ::run_data::read_text {path} {
     if {![file isfile $path] || ![file readable $path]} {
@@ -185,6 +186,38 @@ proc ::run_data::label {run} {
         error "$path names no run"
     }
     format "signoff run %s of %s" $name [clock format [file mtime $path] -format {%Y-%m-%d %H:%M}]
+}
+
+# Name and date of a folder of signoff sim, which writes no report
+proc ::run_data::sim_label {run} {
+    set path [file join $run spec values.csv]
+    read_text $path
+    set benches [lsort [lmap folder [glob -nocomplain -type d -directory [file join $run spec] *] {file tail $folder}]]
+    if {![llength $benches]} {
+        error "[file join $run spec] holds no bench folder"
+    }
+    format "signoff sim %s of %s" [join $benches ", "] [clock format [file mtime $path] -format {%Y-%m-%d %H:%M}]
+}
+
+# Trim code, core and control pins of one pulse bench run, from its log
+proc ::run_data::bench_run {folder} {
+    set path [file join $folder command.log]
+    set text [read_text $path]
+    if {![regexp -line {^corner (\S+), trim code (\d) from .*, core (\S+)$} $text -> corner code core]} {
+        error "$path names no corner, trim code and core"
+    }
+    set netlists {pulse_core "extracted core" pulse_core_schematic schematic}
+    if {![dict exists $netlists $core]} {
+        error "$path names core $core, which is neither pulse_core nor pulse_core_schematic"
+    }
+    if {[regexp -line {^control from the routed tx_control$} $text]} {
+        set control "routed tx_control"
+    } elseif {[regexp -line {^control pins static$} $text]} {
+        set control static
+    } else {
+        error "$path does not say how the control pins were driven"
+    }
+    dict create corner $corner code $code core $core netlist [dict get $netlists $core] control $control
 }
 
 # Bench of every spec row, from the configuration and the files it includes
