@@ -98,7 +98,7 @@ cpad out 0 250f
 .control
 set num_threads=1
 save v(clk_in) v(out) v(xtop.fire_n)
-tran 10p ${stop}n
+tran 25p ${stop}n
 $control
 .endc
 .end

@@ -451,8 +451,12 @@ Routed logic in the typical runs only
 Time step of the enable bench
    A ``tran 2p`` line caps ngspice's internal step at 2 ps, and the 245 ns
    enable sequence with the routed logic ran for over 9 minutes of CPU before
-   it was stopped. The bench only counts pulses over 30 mV there, so it runs
-   with a 10 ps cap, which ngspice refines at every edge. The settling run,
+   it was stopped. The bench only counts pulses over 30 mV there, so it ran
+   with a 10 ps cap, which ngspice refines at every edge, in about 9 minutes
+   of CPU at tt_1v80_27c. The same deck with a 25 ps cap (scratch run of the
+   design of commit fc2af1f) found the same pulse on every edge and none
+   elsewhere, with amplitudes 0.2 to 3.5% lower (195 to 202 mV against
+   202 mV), in 177 s, so the bench now runs with 25 ps. The settling run,
    which reads the step to 1%, keeps 2 ps.
 
 Reset during a pulse
