@@ -33,8 +33,11 @@ foreach corner $corners {
     if {![regexp -line "^mean_step_ps_code$code = (\\S+)$" $text -> mean]} {
         fail "the search at $corner printed no mean step for code $code (see $log)"
     }
-    puts [format "%s: code %d, mean step %.1f ps" $corner $code $mean]
-    lappend rows "$corner,$code,trim search with a mean step of $mean ps"
+    if {![regexp -line "^peak_ghz_code$code = (\\S+)$" $text -> peak]} {
+        fail "the search at $corner printed no peak for code $code (see $log)"
+    }
+    puts [format "%s: code %d, peak %.3f GHz, mean step %.1f ps" $corner $code $peak $mean]
+    lappend rows "$corner,$code,trim search with a peak of $peak GHz and a mean step of $mean ps"
 }
 
 # Write the table in one step, so that a failed run leaves the old one
