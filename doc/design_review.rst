@@ -279,3 +279,149 @@ reconstruction of the line. The figures in the cases are the reviewer's.
      - The end-tap dummies were resized (24/4 um on sw1, minimum on sw5), and the buffers' dummy loads
        were then matched on the extracted core.
      - ``core_step_spread``.
+
+Review of the signed-off generator
+----------------------------------
+
+The signed-off generator was read with its sign-off runs, the runs of
+``make crossings`` and hand calculations. Cases 27 to 33 concern the built
+design. The figures are those of the review, and the last column names the
+run that now measures each case on the extracted core. The fixes of cases 27
+to 29 and 33 need a new delay-line reference and new lobes, which are not
+built yet, so those cases stay open in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 27
+     - At ss_1v70_85c with code 6 the positive lobes fall to about 38% and the negative ones to about
+       58% of their typical height, because each lobe is set by how far its former swings the branch
+       gate within one step. The net charge is -22%, its tail through the DC block gives a 99.9% width
+       of 1.65 ns, and the 1 GHz rejection is 10.4 dB.
+     - breaks width and lf_rejection at a crossing
+     - Open. The lobe height must come from device ratios and the shared reference, every former must
+       complete its swing within half a step at ss_1v70_85c, and the net charge must stay within 3% at
+       every corner and crossing, with 1% as the nominal target.
+     - ``crossing_width``, ``crossing_lf_rejection`` and ``crossing_net_charge`` in
+       ``signoff/crossings.toml`` (-21.8%, 1.65 ns and 10.4 dB at ss_1v70_85c in the run of
+       2026-12-24), open in ``signoff/pending``.
+   * - 28
+     - The reference current is (vdd - Vgs) / R, so at one code the step follows the supply, the
+       temperature and the resistor corner. A part trimmed at ff_1v90_85c peaks at 3.42 GHz at 1.7 V
+       and 3.44 GHz at -20 C. The cell's swing and restoring threshold also follow the supply.
+     - breaks psd_peak at a crossing
+     - Open. ``make drift`` splits the step's change into current, swing and fixed shares (span 34.5%,
+       25.8% and 43.6% at the tt, ss and ff processes, ``doc/design_notes.rst``, Step drift), and the
+       reference is to be chosen from it so that the step moves 8% or less over supply and
+       temperature at one code.
+     - ``make drift``, ``crossing_peak`` in ``signoff/crossings.toml`` (open in
+       ``signoff/pending``).
+   * - 29
+     - At tt the interval from code 5 to 6 is 24% of the step, and at ss 42 ps. The spread from ss to ff
+       at one code is about 2 to 1, more than seven intervals of 10% can cover with a code to spare.
+     - risk to psd_peak at a crossing
+     - The search now keeps the code whose peak is nearest 4.1 GHz and prints the largest interval and
+       the reversals of the law (32%, 41% and 24% at the three corners, no reversal). A law with every
+       interval 10% or less and a row that holds it come with the new reference.
+     - The ``trim`` bench (``largest_interval_pct``, ``reversals``), ``trim_residual`` in
+       ``signoff/pending``.
+   * - 30
+     - The periodic train's 1.6 GHz line falls in the GPS band from 1559 to 1610 MHz, whose limit is
+       -85.3 dBm in 1 kHz (15.517(d)), so the train is about 26 dB over there, not 16.7 dB as the
+       datasheet stated from the 1 MHz limit alone.
+     - datasheet wrong
+     - The datasheet states the 1 MHz, GPS-band and peak limits of 15.517 and the periodic train's
+       margin to each at the three corners (GPS-band margins -13.3 and -25.8 dB at typical). Random
+       polarity and its margin come with the polarity mode.
+     - ``measure/emission.tcl`` and its tests (``tests/test_emission.tcl``), the emission table of
+       ``make datasheet``.
+   * - 31
+     - The two inner lobes have equal weights, so the sign of the first large lobe flips between
+       corners with no change in the circuit (-1 at tt and ss, +1 at ff in the run of 2026-12-24).
+     - polarity mode
+     - Comes with the polarity mode: the polarity of a pulse is the sign of its correlation with a
+       reference pulse, tested with a pulse of equal inner lobes.
+     - ``polarity`` in ``signoff/pending``.
+   * - 32
+     - Away from the table codes the model's lobes do not follow the code: at ss_1v70_m20c code 3 it
+       gives +57 and -69 mV against +90 and -86 mV on the transistors, and at ff_1v90_85c code 3 a net
+       charge of +10.3% against +1.9%.
+     - model wrong away from the table
+     - Open. The model is to hold lobes measured at every code and corner, with a row on amplitude
+       and 1 GHz agreement at a code other than the table's.
+     - ``model_codes`` in ``signoff/pending``.
+   * - 33
+     - About 189 uA flows with firing off, 140 uA of it through the 6 kohm reference and 45 uA through
+       the mid-rail divider, so the part draws 7.8 pJ per pulse at tt and about 1 mW at ff whether or
+       not it transmits.
+     - energy
+     - Open. A reference of 20 uA or less comes with the new delay line, and a power-down input that
+       stops the squarer's bias, the reference and the divider comes with the power-down mode.
+     - ``energy_corners`` in ``signoff/betuwa.toml`` and ``crossing_energy`` (12 pJ, the power limit
+       at 100 MHz), the power table of ``make datasheet`` (5.3 to 9.9 pJ over the corners and
+       crossings), ``reference`` and ``power_down`` in ``signoff/pending``.
+
+Review of the plan for the operating range, polarity and power-down
+-------------------------------------------------------------------
+
+One reviewer read the specification and the plan for the operating range,
+the polarity mode and the power-down input against the built design and the
+cases above, and worked concrete cases by hand. Cases 34, 37 and 38 come
+with the polarity and power-down modes and are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 34
+     - Both polarities take their positive lobes from PMOS branches and their negative ones from NMOS
+       branches, so a P against N imbalance has the same sign in both pulses and leaves a line whole
+       in the 1 kHz GPS bandwidth. A 2.8% imbalance gives about -77 dBm at 1.6 GHz against -85.3 dBm,
+       while the sum carries only about 0.1% of one pulse's energy.
+     - polarity mode, emission
+     - Comes with the polarity mode: symmetry judged on the spectrum of the sum of both pulses at 1.2
+       and 1.6 GHz, lobe balance within 1% nominal from one reference, and the GPS-band margin
+       measured on every record.
+     - ``polarity`` in ``signoff/pending``; the balance part is ``crossing_net_charge``.
+   * - 35
+     - The core's static 374 uA at tt is 6.7 pJ of the 7.8 pJ per pulse. A 20 uA reference saves about
+       2.2 pJ, and the mid-rail divider cannot shrink below 45 uA while its RC with the 1 pF DC block
+       stays 10 ns, so a 4 pJ target is out of reach.
+     - energy targets
+     - Energy of 5.1 pJ or less at tt and 7 pJ or less at every corner, with a breakdown per block in
+       the design notes. These rows come with the power-down mode.
+     - ``power_down`` in ``signoff/pending``.
+   * - 36
+     - A reference seven times smaller at the same current density has a diode seven times weaker on
+       the same 1.2 pF bias node, so settling after a code change grows from 10.5 ns to about 65 ns
+       against the 23 ns hold.
+     - breaks trim_settle with the new reference
+     - A settling budget for the new reference, met by a leg switched on only during the hold or by
+       less capacitance on the node. With today's reference ``trim_settle`` is 10.5 ns.
+     - ``trim_settle`` (enable bench), ``reference`` in ``signoff/pending``.
+   * - 37
+     - A power-down that acts as an asynchronous reset raises fire_n while a pulse runs down the line
+       and cuts it, and a squarer stopped with sq low adds a firing edge.
+     - power-down mode
+     - Comes with the power-down mode: pd passes the enable's synchroniser, fire_n rises on a clk_sq
+       edge, and the analog parts stop one edge later with sq parked high.
+     - ``power_down`` in ``signoff/pending``.
+   * - 38
+     - The routed logic on transistors costs about 2.4 s of CPU per simulated nanosecond, so a standby
+       bench with three release phases at three corners would take CI to about 44 minutes.
+     - CI time
+     - Comes with the power-down mode: standby current from a short transient with static pins at
+       every corner, one release with the routed logic at typical, and the phase sweep as a make
+       target.
+     - ``power_down`` in ``signoff/pending``.
