@@ -353,6 +353,16 @@ of its 58 checks, each listed in ``signoff/pending``:
   4.80 GHz, on the limit, because the low reference resistor shortens the
   step.
 
+``signoff/crossings.toml`` runs the nominal ``pulse`` bench at the seven
+crossings in CI, each with the code of its process. Its run of 2026-12-24
+(``signoff run signoff/crossings.toml -j 3``, extracted core) ends with
+SIGNOFF OPEN and repeats the misses above: the peak is 3.42 GHz at
+ff_1v70_85c and below 3.5 GHz at ff_1v90_m20c, the 99.9% width 1.65 ns and
+the 1 GHz rejection 10.4 dB at ss_1v70_85c, and the net lobe charge lies
+from -21.8% (ss_1v70_85c) to +4.9% (ff_1v90_85c_rc_high) against 3% at five
+of the seven crossings. Function, amplitude and energy are met at every
+crossing. The four misses are open in ``signoff/pending``.
+
 Benches
 -------
 
@@ -375,6 +385,14 @@ Time step of the pulse bench
    against 116 s. The 10 ps cap moved the peak by 0.2% and the amplitude by
    0.9%. The bench now runs with a 5 ps cap, which ngspice refines at every
    edge.
+
+Time step of the trim bench
+   The ``trim`` bench ran every code at one corner with a 1 ps cap and took
+   513 to 548 s of wall time per corner in the sign-off. With a 5 ps cap, as
+   in the ``pulse`` bench, the search at the three corners (``signoff sim
+   signoff/betuwa.toml trim --samples 0 -j 1``, 2026-12-24, extracted core)
+   gives every mean step within 0.1 ps of the 1 ps table in the README and
+   the same codes (5, 6 and 1), in about 70 s of CPU per corner.
 
 Model
 -----
@@ -530,7 +548,9 @@ runs took 154 s of wall time each on average.
 
 One ``trim`` run (every code at one corner, each to one period past the third
 rising edge) took 513 to 548 s of wall time on the extracted core in the same
-run.
+run, before its 5 ps cap (Benches, above). ``signoff run
+signoff/crossings.toml -j 3`` (seven ``pulse`` runs on the extracted core)
+took under two minutes of wall time.
 
 ``bash .ci/run`` on a clean clone (commit 09da09a, eight cores, no other
 load) took 25.3 minutes of wall time and 110 minutes of
