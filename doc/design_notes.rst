@@ -556,8 +556,8 @@ took under two minutes of wall time.
 load) took 25.3 minutes of wall time and 110 minutes of
 CPU. With the trim bench at a 5 ps cap, the enable bench at 25 ps and the
 crossings configuration added, it took 16.2 minutes of wall time and 66
-minutes of CPU (commit c9ffbfa, eight cores shared with about two other
-single-core simulations). It includes the flow for ``tx_control`` (about a minute), the model and
+minutes of CPU (commit c9ffbfa, eight cores, with two single-core scratch
+simulations running during its first minutes). It includes the flow for ``tx_control`` (about a minute), the model and
 enable benches, the typical runs with the routed logic at a 5 ps step limit,
 and the three planted faults of ``signoff/betuwa.toml`` (294 s).
 
