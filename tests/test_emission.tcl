@@ -4,6 +4,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases]
 set script [file join $root measure emission.tcl]
 source $script
+source [file join $root tests helpers.tcl]
 file mkdir $cases
 cd $cases
 
@@ -73,27 +74,6 @@ proc run_command {args} {
 }
 
 # Compare figures
-proc within {name value expected tolerance unit} {
-    upvar faults faults
-    if {abs($value - $expected) > $tolerance} {
-        lappend faults [format "%s = %g, expected %g within %g %s" $name $value $expected $tolerance $unit]
-    }
-}
-
-proc same {name value expected} {
-    upvar faults faults
-    if {$value != $expected} {
-        lappend faults "$name = $value, expected $expected"
-    }
-}
-
-proc holds {name text pattern} {
-    upvar faults faults
-    if {![regexp -nocase -- $pattern $text]} {
-        lappend faults "$name does not match \"$pattern\": [string map {\n { | }} $text]"
-    }
-}
-
 proc at_least {name value least unit} {
     upvar faults faults
     if {$value < $least} {
@@ -119,24 +99,6 @@ proc check_limit {results name frequency level limit} {
     within "$name level" [dict get $entry level_dbm] $level 0.05 dB
     same "$name limit" [dict get $entry limit_dbm] $limit
     within "$name margin" [dict get $entry margin_db] [expr {$limit - $level}] 0.05 dB
-}
-
-# Run one case and report it
-# The body runs at the global level, where the checks collect their faults.
-proc run_case {name body} {
-    global faults
-    puts "running $name"
-    set faults {}
-    if {[catch {uplevel 1 $body} message]} {
-        lappend faults "crashed: [lindex [split $message \n] 0]"
-    }
-    if {[llength $faults]} {
-        puts "case $name FAIL [join $faults {; }]"
-        incr ::failed
-    } else {
-        puts "case $name PASS"
-        incr ::passed
-    }
 }
 
 # one sine between the GPS band and 1.99 GHz
@@ -268,12 +230,6 @@ run_case emission_missing {
     set record [file join $cases emission_missing.raw]
     file delete $record
     check_damaged $record {missing\.raw does not exist}
-}
-
-# Find where the line of a point starts
-proc point_start {text point} {
-    regexp -indices -line "^ *$point\t" $text match
-    lindex $match 0
 }
 
 run_case emission_truncated {

@@ -4,6 +4,7 @@ set root [file dirname [file dirname [file normalize [info script]]]]
 set cases [file join $root tests cases]
 set script [file join $root measure pulse.tcl]
 source $script
+source [file join $root tests helpers.tcl]
 file mkdir $cases
 cd $cases
 
@@ -180,27 +181,6 @@ proc near {name value expected tolerance} {
     }
 }
 
-proc within {name value expected tolerance unit} {
-    upvar faults faults
-    if {abs($value - $expected) > $tolerance} {
-        lappend faults [format "%s = %g, expected %g within %g %s" $name $value $expected $tolerance $unit]
-    }
-}
-
-proc same {name value expected} {
-    upvar faults faults
-    if {$value != $expected} {
-        lappend faults "$name = $value, expected $expected"
-    }
-}
-
-proc holds {name text pattern} {
-    upvar faults faults
-    if {![regexp -nocase -- $pattern $text]} {
-        lappend faults "$name does not match \"$pattern\": [string map {\n { | }} $text]"
-    }
-}
-
 # Show the figures of a measurement
 proc show {results} {
     set figures {}
@@ -234,24 +214,6 @@ proc check_clean {results a b} {
     same late_pulses [dict get $results late_pulses] 0
     same errors [llength [dict get $results errors]] 0
     return $shape
-}
-
-# Run one case and report it
-# The body runs at the global level, where the checks collect their faults.
-proc run_case {name body} {
-    global faults
-    puts "running $name"
-    set faults {}
-    if {[catch {uplevel 1 $body} message]} {
-        lappend faults "crashed: [lindex [split $message \n] 0]"
-    }
-    if {[llength $faults]} {
-        puts "case $name FAIL [join $faults {; }]"
-        incr ::failed
-    } else {
-        puts "case $name PASS"
-        incr ::passed
-    }
 }
 
 # ideal fifth derivative
@@ -334,12 +296,6 @@ run_case missing {
     set record [file join $cases missing.raw]
     file delete $record
     check_damaged $record {missing\.raw does not exist}
-}
-
-# Find where the line of a point starts
-proc point_start {text point} {
-    regexp -indices -line "^ *$point\t" $text match
-    lindex $match 0
 }
 
 run_case truncated_points {
