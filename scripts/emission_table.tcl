@@ -20,24 +20,10 @@ proc say {message} {
 }
 
 # read the arguments
-set run [file join $root build signoff betuwa]
-set output [file join $root doc emission_table.rst]
-set sim 0
-set arguments $argv
-while {[llength $arguments]} {
-    set arguments [lassign $arguments argument]
-    switch -- $argument {
-        -output {
-            if {![llength $arguments]} { fail "$argument needs a value" }
-            set arguments [lassign $arguments output]
-        }
-        -sim { set sim 1 }
-        default {
-            if {[string match -* $argument]} { fail "unknown option $argument (use -sim or -output)" }
-            set run [file normalize $argument]
-        }
-    }
-}
+if {[catch {::run_data::arguments $argv [file join $root doc emission_table.rst]} parsed]} { fail $parsed }
+lassign $parsed runs output sim
+if {[llength $runs] > 1} { fail "give at most one run" }
+set run [expr {[llength $runs] ? [lindex $runs 0] : [file join $root build signoff betuwa]}]
 if {![file isdirectory $run]} {
     fail "no sign-off run in $run (run signoff run signoff/betuwa.toml first)"
 }

@@ -24,24 +24,8 @@ proc say {message} {
 }
 
 # read the arguments
-set runs {}
-set output [file join $root doc power_table.rst]
-set sim 0
-set arguments $argv
-while {[llength $arguments]} {
-    set arguments [lassign $arguments argument]
-    switch -- $argument {
-        -output {
-            if {![llength $arguments]} { fail "$argument needs a value" }
-            set arguments [lassign $arguments output]
-        }
-        -sim { set sim 1 }
-        default {
-            if {[string match -* $argument]} { fail "unknown option $argument (use -sim or -output)" }
-            lappend runs [file normalize $argument]
-        }
-    }
-}
+if {[catch {::run_data::arguments $argv [file join $root doc power_table.rst]} parsed]} { fail $parsed }
+lassign $parsed runs output sim
 if {[llength $runs] > 2} { fail "give at most two runs, the corners and the crossings" }
 set defaults [list [file join $root build signoff betuwa] [file join $root build signoff crossings]]
 lassign [concat $runs [lrange $defaults [llength $runs] end]] run crossings

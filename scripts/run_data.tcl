@@ -249,3 +249,26 @@ proc ::run_data::benches {config} {
     }
     return $rows
 }
+
+# Read a table script's arguments
+# Returns the runs given, the output file (default unless -output is given) and
+# whether -sim was given.
+proc ::run_data::arguments {arguments output} {
+    set runs {}
+    set sim 0
+    while {[llength $arguments]} {
+        set arguments [lassign $arguments argument]
+        switch -- $argument {
+            -output {
+                if {![llength $arguments]} { error "$argument needs a value" }
+                set arguments [lassign $arguments output]
+            }
+            -sim { set sim 1 }
+            default {
+                if {[string match -* $argument]} { error "unknown option $argument (use -sim or -output)" }
+                lappend runs [file normalize $argument]
+            }
+        }
+    }
+    list $runs $output $sim
+}
