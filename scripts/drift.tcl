@@ -8,21 +8,12 @@ set supplies {1.7 1.8 1.9}
 set temperatures {-20 27 85}
 set processes {tt_1v80_27c ss_1v70_m20c ff_1v90_85c}
 
-proc fail {message} {
-    puts stderr "drift: $message"
-    exit 1
-}
-
-proc read_text {path} {
-    if {[catch {open $path} handle]} { fail "cannot read $path" }
-    set text [read $handle]
-    close $handle
-    return $text
-}
+set bench drift
+source [file join $root benches common.tcl]
 
 # Read each corner's code from the trim table
 set codes [dict create]
-foreach line [split [read_text trim/codes.csv] \n] {
+foreach line [split [read_file trim/codes.csv] \n] {
     set fields [split $line ,]
     if {[lindex $fields 0] in $processes} { dict set codes [lindex $fields 0] [lindex $fields 1] }
 }
@@ -41,9 +32,7 @@ foreach corner $processes {
         --at code=$code --at vdd=[join $supplies ,] --at temp=[join $temperatures ,] \
         --out [file join $out $corner]]
     if {[catch {exec {*}$command 2>@1} log]} { fail "signoff sim failed at $corner:\n$log" }
-    set handle [open [file join $out $corner.log] w]
-    puts $handle $log
-    close $handle
+    write_file [file join $out $corner.log] $log\n
     foreach line [split $log \n] {
         if {![regexp {^drift (\S+) (.*?): (.*)$} $line -> name settings values]} { continue }
         if {![regexp {temp=(\S+)} $settings -> temp] || ![regexp {vdd=(\S+)} $settings -> vdd]} {
@@ -126,8 +115,6 @@ append text "$rule\n\n"
 foreach corner $processes {
     append text "$corner: [dict get $spans $corner]\n"
 }
-set handle [open [file join $out drift.rst] w]
-puts -nonewline $handle $text
-close $handle
+write_file [file join $out drift.rst] $text
 puts $text
 puts "drift: table in [file join $out drift.rst]"
