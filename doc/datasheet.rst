@@ -80,25 +80,32 @@ the last pulse. A burst in which ``tx_en`` is sampled high N times therefore
 holds N pulses. Because ``tx_en`` is asynchronous, its first and last samples
 can each move by one period.
 
-Set ``trim_in`` to the code of the part before the burst. The control logic
-takes a new code only while firing is off and only once two successive
-samples agree, so a code that changes as a burst starts is never captured
-torn. After a new code is taken, firing is held off while the delay line's bias
-settles: the first pulse comes at least two ``clk_sq`` edges and about 4 ns
-later, 23 ns after the code moves, against 10.5 ns that the bias needs to
-bring the step within 1% for the largest change (0 to 7), at
+Set ``trim_in`` to the code of the part before the burst. Choose the code at
+the part's own supply and temperature. It is the code whose pulse peaks
+nearest 4.1 GHz. One code kept while the supply or temperature moves does not
+hold the peak between 3.5 and 4.8 GHz. The code moves the mean delay step,
+which sets the PSD peak. ``trim/codes.csv`` holds the code that the trim
+search chose at each sign-off corner, and the step plot below shows the mean
+step for every code. With the codes of ``trim/codes.csv``, a slow part peaks
+above 4.8 GHz at 1.9 V, and a fast part peaks below 3.5 GHz at 1.7 V or at
+-20 C.
+
+The control logic takes a new code only while firing is off and only once two
+successive samples agree, so a code that changes as a burst starts is never
+captured torn. After a new code is taken, firing is held off while the delay
+line's bias settles: the first pulse comes at least two ``clk_sq`` edges and
+about 4 ns later, 23 ns after the code moves, against 10.5 ns that the bias
+needs to bring the step within 1% for the largest change (0 to 7), at
 ``tt_1v80_27c`` and at ``ss_1v70_m20c`` alike. A code that you present
 during a burst is therefore taken after the burst, and a burst that you start
-during the settling time begins late. The code moves the mean delay step,
-which sets the PSD peak. ``trim/codes.csv`` holds the code that the trim
-search chose at each verified corner, and the step plot below shows the mean
-step for every code.
+during the settling time begins late.
 
 Special cases
 -------------
 
 A reset fires nothing, whenever it comes. Asserting ``rst_n`` turns firing
-off and returns the held code to 5 at once, with no clock running. Its
+off and returns the held code to 5 with no clock running, once the reset has
+passed through the control logic. Its
 release is synchronised to ``clk_sq``, and with ``tx_en`` already high the
 first pulse comes on the fifth or sixth rising edge of ``clk_in`` after
 ``rst_n`` rises, depending on its phase, or later if ``trim_in`` asks for
@@ -106,11 +113,15 @@ another code than 5. A burst starts
 only once the requested code is held, so the code that you set with
 ``tx_en`` is the one that fires.
 
-A reset that is asserted within about half a nanosecond after the edge that
-fires a pulse can cut that one pulse short, because the delay line's enable
-falls while the edge is still running down its four steps. Disabling with
-``tx_en`` cannot do this, because the control logic turns firing off half a
-period away from the firing edges.
+A reset reaches ``fire_n``, the delay line's active-low enable, through the
+control logic after a delay: it clears the reset synchroniser, whose output
+then sets the flop that drives ``fire_n``. A reset asserted after the edge
+that fires a pulse leaves that pulse whole. One asserted shortly before the
+edge, by about that delay, can stop that pulse or cut it short. Disabling
+with ``tx_en`` cannot do this, because the control logic turns firing off
+half a period away from the firing edges. The model (``betuwa_model``)
+resets ``fire_n`` at once, so it places this window later than the part
+does.
 
 At power-up the squarer needs time to settle before ``clk_sq`` is steady
 (the row "Supply ramp to a steady squared clock" below). Keep ``rst_n`` low
@@ -248,8 +259,8 @@ corner because the squarer and the delay line are slower there.
 
 The mean of the four delay steps for every trim code at the three corners,
 from the trim search on the extracted core. The circled point at each corner
-is the code that the search chose, which is the one nearest the 100 ps
-target.
+is the code that the search chose, the one whose pulse peaks nearest
+4.1 GHz.
 
 .. image:: plots/lf_rejection_spread.png
 
@@ -334,9 +345,11 @@ in Icarus report no failed check and no unknown output (``control``).
 What is not verified
 --------------------
 
-* Only the three corners are signed off. ``doc/crossings.rst`` holds the
+* Only the three corners are signed off. ``doc/crossings.rst`` holds seven
   process, supply and temperature crossings, and its misses are listed in
-  ``signoff/pending``.
+  ``signoff/pending``. A part kept at its table code also fails the peak row
+  outside that record: a slow part at 1.9 V and a fast part at 1.7 V and
+  -20 C.
 * The trim codes lie further apart than the plan allows, so a trimmed part
   can lie up to half an interval from 100 ps (the step plot, and
   ``trim_residual`` in ``signoff/pending``).

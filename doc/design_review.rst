@@ -425,3 +425,22 @@ with the polarity and power-down modes and are not built yet.
        every corner, one release with the routed logic at typical, and the phase sweep as a make
        target.
      - ``power_down`` in ``signoff/pending``.
+
+Datasheet corrections
+---------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 39
+     - A part kept at its table code misses the peak row over supply and temperature. A reset stops
+       or cuts a pulse only if asserted before its edge.
+     - datasheet
+     - Datasheet, README and ``doc/tx_control.rst`` corrected.
+     - ``doc/crossings.rst``; no reset bench.

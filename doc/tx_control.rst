@@ -91,12 +91,15 @@ Rules
 Reset during a pulse
 --------------------
 
-The reset acts at once, so a reset that arrives while a firing wave is still
-in the first cells of the delay line makes c1 fall behind it. The wave is cut
-short and that one pulse leaves with its later lobes weak or missing. The
-window is about half a nanosecond after the rising edge of ``clk_in`` at
-typical (the latency to the first tap and the first steps). No pulse is fired
-by the reset, and the next pulse after its release is whole.
+The reset needs no clock, but it reaches ``fire_n`` through the routed logic
+after a delay: it clears the reset synchroniser, whose output then sets the
+flop that drives ``fire_n``. A reset asserted after the rising edge of
+``clk_in`` that fires a pulse leaves that pulse whole. One asserted shortly
+before that edge, by about the reset's delay, raises ``fire_n`` as the edge
+reaches c1, and can stop that pulse or cut it short. No pulse is fired by the
+reset, and the next pulse after its release is whole. The RTL inside
+``betuwa_model`` resets ``fire_n`` at once, so the model places this window
+later than the part does.
 
 Trim settling
 -------------
