@@ -80,15 +80,14 @@ the last pulse. A burst in which ``tx_en`` is sampled high N times therefore
 holds N pulses. Because ``tx_en`` is asynchronous, its first and last samples
 can each move by one period.
 
-Set ``trim_in`` to the code of the part before the burst. Choose the code at
-the part's own supply and temperature. It is the code whose pulse peaks
-nearest 4.1 GHz. One code kept while the supply or temperature moves does not
-hold the peak between 3.5 and 4.8 GHz. The code moves the mean delay step,
-which sets the PSD peak. ``trim/codes.csv`` holds the code that the trim
+Set ``trim_in`` to the code of the part before the burst. The code moves the
+mean delay step, which sets the PSD peak. Choose the code at the part's own
+supply and temperature: it is the code whose pulse peaks nearest 4.1 GHz.
+One code kept while the supply or temperature moves does not hold the peak
+between 3.5 and 4.8 GHz. ``trim/codes.csv`` holds the code that the trim
 search chose at each sign-off corner, and the step plot below shows the mean
-step for every code. With the codes of ``trim/codes.csv``, a slow part peaks
-above 4.8 GHz at 1.9 V, and a fast part peaks below 3.5 GHz at 1.7 V or at
--20 C.
+step for every code. With these codes, a slow part peaks above 4.8 GHz at
+1.9 V, and a fast part peaks below 3.5 GHz at 1.7 V or at -20 C.
 
 The control logic takes a new code only while firing is off and only once two
 successive samples agree, so a code that changes as a burst starts is never
@@ -104,8 +103,7 @@ Special cases
 -------------
 
 A reset fires nothing, whenever it comes. Asserting ``rst_n`` turns firing
-off and returns the held code to 5 with no clock running, once the reset has
-passed through the control logic. Its
+off and returns the held code to 5 with no clock running. Its
 release is synchronised to ``clk_sq``, and with ``tx_en`` already high the
 first pulse comes on the fifth or sixth rising edge of ``clk_in`` after
 ``rst_n`` rises, depending on its phase, or later if ``trim_in`` asks for
